@@ -1,0 +1,53 @@
+rxfe overload: 10 Gb/s PRBS7 at 1 mApp about 0.5 mA
+.include cells/rxfe.sp
+
+* supply
+vcc vcc 0 {vdd}
+
+* photodiode: PRBS7 current, 150 fF, 25 ohm
+.include benches/prbs7_1m.inc
+cpd pd 0 150f
+rpd pd in 25
+
+* loads
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+op
+tran 1p 38.6n 0 2p
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt vdiff
+
+* every HBT, collector minus emitter
+let vce_tia_s = v(outs) - v(xtp.xs.e)
+let vce_tia_r = v(outr) - v(xtp.xr.e)
+let vce_pa_p = v(outp) - v(xpa.ep)
+let vce_pa_n = v(outn) - v(xpa.en)
+let vce_pa_d = v(vcc) - v(xpa.top)
+let vce_max_v = 0
+foreach name vce_tia_s vce_tia_r vce_pa_p vce_pa_n vce_pa_d
+  let top = vecmax($name)
+  if top > vce_max_v
+    let vce_max_v = top
+  end
+end
+echo "vce_max_v = $&vce_max_v"
+
+* tails' least drain voltage
+let tail_min_v = 10
+foreach name xpa.ep xpa.en xtp.vtail
+  let low = vecmin(v($name))
+  if low < tail_min_v
+    let tail_min_v = low
+  end
+end
+echo "tail_min_v = $&tail_min_v"
+let vsteer_max_v = vecmax(v(vsteerp))
+let vsteer_diff_mv = (v(vsteerp)[0] - v(vsteern)[0]) * 1e3
+echo "vsteer_max_v = $&vsteer_max_v"
+echo "vsteer_diff_mv = $&vsteer_diff_mv"
+.endc
+.end

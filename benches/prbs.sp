@@ -1,0 +1,25 @@
+rxfe prbs: 10 Gb/s PRBS7 at 20 uApp about 10 uA
+.include cells/rxfe.sp
+
+* supply
+vcc vcc 0 {vdd}
+
+* photodiode: PRBS7 current, 150 fF, 25 ohm
+.include benches/prbs7_20u.inc
+cpd pd 0 150f
+rpd pd in 25
+
+* loads
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.save v(outp) v(outn)
+.control
+op
+tran 1p 38.6n 0 2p
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata eye.txt vdiff
+.endc
+.end

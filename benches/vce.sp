@@ -1,0 +1,52 @@
+rxfe vce: largest HBT collector-emitter voltage, operating point and one PRBS7 period
+.include cells/rxfe.sp
+
+* supply
+vcc vcc 0 {vdd}
+
+* photodiode: PRBS7 at 20 uApp, 150 fF, 25 ohm
+.include benches/prbs7_20u.inc
+cpd pd 0 150f
+rpd pd in 25
+
+* loads
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+op
+tran 2p 12.9n 0 4p
+
+* every HBT, collector minus emitter
+let vce_tia_s = v(outs) - v(xtp.xs.e)
+let vce_tia_r = v(outr) - v(xtp.xr.e)
+let vce_pa_p = v(outp) - v(xpa.ep)
+let vce_pa_n = v(outn) - v(xpa.en)
+let vce_pa_d = v(vcc) - v(xpa.top)
+let vce_max_v = 0
+foreach name vce_tia_s vce_tia_r vce_pa_p vce_pa_n vce_pa_d
+  let top = vecmax($name)
+  echo "$name max $&top"
+  if top > vce_max_v
+    let vce_max_v = top
+  end
+end
+echo "vce_max_v = $&vce_max_v"
+
+* sg13_lv devices: the steered pair and sinks, drain to source and gate to source
+let lv_st_s = v(in) - v(xtp.vtail)
+let lv_st_r = v(xtp.inr) - v(xtp.vtail)
+let lv_gs_s = v(vsteerp) - v(xtp.vtail)
+let lv_gs_r = v(vsteern) - v(xtp.vtail)
+let lv_tail_p = v(xpa.ep)
+let lv_tail_n = v(xpa.en)
+let lv_vmax_v = 0
+foreach name lv_st_s lv_st_r lv_gs_s lv_gs_r lv_tail_p lv_tail_n
+  let top = vecmax(abs($name))
+  if top > lv_vmax_v
+    let lv_vmax_v = top
+  end
+end
+echo "lv_vmax_v = $&lv_vmax_v"
+.endc
+.end

@@ -1,0 +1,352 @@
+"""Wire loads (cw_*) of a SPICE deck, flattened to the node names ngspice uses."""
+
+import ast
+import math
+import operator
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GLOBAL_NODES = {"0", "gnd"}
+PREFIX = "cw_"
+MAX_FARADS = 1e-9
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    words: list
+    where: str
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    params: dict
+    where: str
+    library: bool = False
+    body: list = field(default_factory=list)
+    local: list = field(default_factory=list)
+
+
+@dataclass
+class Variable:
+    name: str
+    nodes: tuple
+    farads: float
+    where: str
+
+    @property
+    def femtofarads(self):
+        return self.farads * 1e15
+
+
+# Numbers and expressions
+
+def spice_number(text, unit=None):
+    """A number with an optional SPICE scale; with a unit, only that unit may follow the scale."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match or (unit is not None and match[3].lower() not in ("", unit)):
+        raise ValueError(text)
+    value = float(match[1])
+    if match[2]:
+        value *= SCALE[match[2].lower()]
+    return value
+
+
+BINARY = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+          ast.Pow: operator.pow}
+UNARY = {ast.UAdd: operator.pos, ast.USub: operator.neg}
+
+
+def evaluate(text, params, unit=None):
+    """A value: a number with a SPICE scale, or {expression} over numbers and parameters."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    elif text.startswith("'") and text.endswith("'"):
+        text = text[1:-1]
+    else:
+        return spice_number(text, unit)
+
+    # Scaled numbers become plain ones before Python parses the rest
+    def plain(match):
+        return repr(spice_number(match[0]))
+
+    python = re.sub(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|mil|[tgkmunpfa])?[a-z]*", plain, text, flags=re.I)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in BINARY:
+            return BINARY[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in UNARY:
+            return UNARY[type(node.op)](walk(node.operand))
+        if isinstance(node, ast.Name) and node.id.lower() in params:
+            return params[node.id.lower()]
+        raise ValueError(text)
+
+    try:
+        return walk(ast.parse(python, mode="eval"))
+    except (SyntaxError, ZeroDivisionError, TypeError):
+        raise ValueError(text) from None
+
+
+# Reading files
+
+def split_words(text):
+    """Words of a card; braces and quotes stay whole, and 'a = b' becomes 'a=b'."""
+    text = re.sub(r"\s*=\s*", "=", text)
+    return re.findall(r"(?:\{[^}]*\}|'[^']*'|[^\s{}']+)+", text)
+
+
+def logical_lines(path, title):
+    """Cards of a file with continuations joined and comments dropped, each with file:line."""
+    try:
+        raw = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    cards = []
+    for number, text in enumerate(raw, start=1):
+        if title and number == 1:
+            continue
+        text = re.split(r";|\s\$\s", text, maxsplit=1)[0].rstrip()
+        stripped = text.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not cards:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+            cards[-1][1] += " " + stripped[1:]
+            continue
+        cards.append([f"{path}:{number}", stripped])
+    return cards
+
+
+def unquote(word):
+    return word.strip("\"'")
+
+
+class Deck:
+    # Subcircuits from a .lib section are the PDK's devices: only their names are read, and the
+    # flattener never enters them. An inner net of xtp.xs is ngspice's node xtp.xs.NET.
+    def __init__(self, path, search=()):
+        self.search = [Path(folder) for folder in search]
+        self.subcircuits = {}
+        self.top = []
+        self.params = {}
+        self.globals = set(GLOBAL_NODES)
+        self._read(Path(path), title=True, seen=())
+
+    def _read(self, path, title, seen):
+        if path in seen:
+            raise NetlistError(f"{path} includes itself")
+        seen = (*seen, path)
+        current = None
+        in_control = False
+        for where, text in logical_lines(path, title):
+            words = split_words(text)
+            keyword = words[0].lower()
+
+            if in_control:
+                in_control = keyword != ".endc"
+                continue
+            if keyword == ".control":
+                in_control = True
+            elif keyword == ".end":
+                break
+            elif keyword in (".include", ".inc"):
+                self._need(words, 2, where)
+                self._read(locate(path, unquote(words[1]), self.search), title=False, seen=seen)
+            elif keyword == ".lib":
+                self._need(words, 3, where)
+                for name in library_subcircuits(locate(path, unquote(words[1]), self.search), words[2].lower(), where):
+                    self.subcircuits.setdefault(name, Subcircuit(name, [], {}, where, library=True))
+            elif keyword == ".subckt":
+                if current is not None:
+                    raise NetlistError(f"{where}: .subckt inside .subckt {current.name} (its .ends is missing?)")
+                current = self._subcircuit(words, where)
+            elif keyword == ".ends":
+                if current is None:
+                    raise NetlistError(f"{where}: .ends without .subckt")
+                self.subcircuits[current.name] = current
+                current = None
+            elif keyword == ".global":
+                self.globals.update(word.lower() for word in words[1:])
+            elif keyword == ".param" and current is not None:
+                for word in words[1:]:
+                    name, _, value = word.partition("=")
+                    current.local.append((name.lower(), value))
+            elif keyword == ".param":
+                for word in words[1:]:
+                    name, _, value = word.partition("=")
+                    try:
+                        self.params[name.lower()] = evaluate(value, self.params)
+                    except ValueError:
+                        pass
+            elif keyword.startswith("."):
+                continue
+            else:
+                (current.body if current is not None else self.top).append(Line([word.lower() for word in words], where))
+        if current is not None:
+            raise NetlistError(f"{current.where}: .subckt {current.name} is never closed by .ends")
+
+    @staticmethod
+    def _need(words, count, where):
+        if len(words) < count:
+            raise NetlistError(f"{where}: {words[0]} needs {count - 1} argument(s)")
+
+    @staticmethod
+    def _subcircuit(words, where):
+        if len(words) < 2:
+            raise NetlistError(f"{where}: .subckt without a name")
+        ports, params = [], {}
+        for word in words[2:]:
+            if word.lower() == "params:":
+                continue
+            if "=" in word:
+                name, _, value = word.partition("=")
+                params[name.lower()] = value
+            else:
+                ports.append(word.lower())
+        return Subcircuit(words[1].lower(), ports, params, where)
+
+    def variables(self):
+        """Every cw_ capacitor of every instance, in netlist order."""
+        found = []
+        self._expand(self.top, [], {}, dict(self.params), found, depth=0)
+        names = [variable.name for variable in found]
+        doubled = sorted({name for name in names if names.count(name) > 1})
+        if doubled:
+            raise NetlistError(f"two capacitors flatten to the same variable: {', '.join(doubled)}")
+        return found
+
+    def _node(self, name, path, ports):
+        if name in ports:
+            return ports[name]
+        if name in self.globals:
+            return "0" if name == "gnd" else name
+        return ".".join([*path, name])
+
+    def _expand(self, lines, path, ports, params, found, depth):
+        if depth > 50:
+            raise NetlistError(f"subcircuits nest deeper than 50 levels at {'.'.join(path)}")
+        for line in lines:
+            words = line.words
+            name = words[0]
+            if name.startswith(PREFIX):
+                found.append(self._capacitor(line, path, ports, params))
+            elif name.startswith("x"):
+                self._instance(line, path, ports, params, found, depth)
+
+    def _capacitor(self, line, path, ports, params):
+        words = line.words
+        if len(words) != 4:
+            raise NetlistError(f"{line.where}: a wire load reads 'cw_NAME node node value', got {' '.join(words)!r}")
+        try:
+            farads = evaluate(words[3], params, unit="f")
+        except ValueError:
+            raise NetlistError(f"{line.where}: bad capacitance {words[3]!r} on {words[0]}") from None
+        if not math.isfinite(farads) or farads <= 0:
+            raise NetlistError(f"{line.where}: capacitance of {words[0]} must be a number above zero, got {words[3]!r}")
+        # A bare number is farads in SPICE, and a wire load of a nanofarad or more is a lost scale factor.
+        if farads >= MAX_FARADS:
+            raise NetlistError(f"{line.where}: {words[0]} = {words[3]!r} is {farads:g} F, too large for a wire load")
+        nodes = tuple(self._node(node, path, ports) for node in words[1:3])
+        return Variable("_".join([*path, words[0]]), nodes, farads, line.where)
+
+    def _instance(self, line, path, ports, params, found, depth):
+        words = line.words
+        positional = [word for word in words[1:] if "=" not in word and word != "params:"]
+        overrides = [word for word in words[1:] if "=" in word]
+        if not positional:
+            raise NetlistError(f"{line.where}: instance {words[0]} names no subcircuit")
+        *nets, model = positional
+        subcircuit = self.subcircuits.get(model)
+        if subcircuit is None:
+            raise NetlistError(f"{line.where}: instance {words[0]} of unknown subcircuit {model!r}")
+        if subcircuit.library:
+            return
+        if len(nets) != len(subcircuit.ports):
+            raise NetlistError(f"{line.where}: instance {words[0]} has {len(nets)} nodes, {model} has {len(subcircuit.ports)} ports")
+
+        inner_params = dict(self.params)
+        for key, text in subcircuit.params.items():
+            inner_params[key] = self._value(text, inner_params)
+        for word in overrides:
+            key, _, text = word.partition("=")
+            inner_params[key] = self._value(text, params)
+        for key, text in subcircuit.local:
+            inner_params[key] = self._value(text, inner_params)
+
+        inner_ports = {port: self._node(net, path, ports) for port, net in zip(subcircuit.ports, nets)}
+        self._expand(subcircuit.body, [*path, words[0]], inner_ports, inner_params, found, depth + 1)
+
+    @staticmethod
+    def _value(text, params):
+        try:
+            return evaluate(text, params)
+        except ValueError:
+            # Parameters that no wire load uses may hold expressions this reader does not know.
+            return math.nan
+
+
+def locate(including, name, search=()):
+    """An included file: absolute, beside the including file, or in a search folder (ngspice's sourcepath)."""
+    target = Path(name)
+    if target.is_absolute():
+        return target
+    for folder in (Path(including).parent, *search):
+        if (folder / target).is_file():
+            return folder / target
+    return Path(including).parent / target
+
+
+def library_subcircuits(path, section, where):
+    """Names of the subcircuits that a .lib section defines, through its includes and nested sections."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise NetlistError(f"{where}: cannot read library {path}: {error.strerror}") from None
+    names, inside, found = [], False, False
+    for text in lines:
+        words = text.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2:
+            inside = words[1].lower() == section
+            found = found or inside
+        elif keyword == ".endl":
+            inside = False
+        elif inside and keyword == ".lib" and len(words) >= 3:
+            names += library_subcircuits(locate(Path(path), unquote(words[1])), words[2].lower(), where)
+        elif inside and keyword in (".include", ".inc") and len(words) >= 2:
+            names += included_subcircuits(locate(Path(path), unquote(words[1])), where)
+        elif inside and keyword == ".subckt" and len(words) >= 2:
+            names.append(words[1].lower())
+    if not found:
+        raise NetlistError(f"{where}: library {path} has no section {section}")
+    return names
+
+
+def included_subcircuits(path, where):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise NetlistError(f"{where}: cannot read {path}: {error.strerror}") from None
+    return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)]
+
+
+def variables(path, search=()):
+    return Deck(path, search).variables()

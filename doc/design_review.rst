@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who saw only the requirements
+and the plan, and again later from the requirements alone. The table keeps each failing
+case they could show, its severity, the fix (or why there is none) and the test or run that
+covers it now. "Later" marks a run that needs a part not built yet. Those parts are listed
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The PTAT cell's npn under the pmos diode sits at VCC - Vsg, 1.6 to 1.8 V at 2.625 V.
+     - serious
+     - Cascoded npn collectors in ``ptat``. Every HBT is in the Vce budget.
+     - ``vce`` bench reads every HBT, the ptat's included, at 2.625 V and five corners
+       (row ``vce``).
+   * - R2
+     - Bandwidth at ss_hot is 27 to 30 % below tt, so a 9.5 GHz tt design gives 5.7 GHz
+       after extraction.
+     - serious
+     - Designed at ss_hot. The post-amplifier's degeneration has a MIM zero in rsil that
+       tracks RF's spread and temperature.
+     - ``ac`` bench at all five corners (row ``bw``), the tt to ss_hot ratio in the README.
+   * - R3
+     - One bias line cannot serve the degenerated sinks and the 0.3 V tails, and an
+       unfiltered 8:1 mirror multiplies the reference noise.
+     - serious
+     - Separate ``vbt`` (tails, ocl) and ``vbs`` (sinks, degenerated and low-passed).
+     - ``noise`` bench prints each group's share (``irn_sinks_ua``, ``irn_bias_ua``).
+   * - R4
+     - A one-constraint LP gives all slack to one net and is unbounded for a zero
+       sensitivity.
+     - serious
+     - Common-fraction LP at tt and ss_hot with the 7.35 GHz ss_hot floor, secant fits with
+       residuals, insensitive nets capped, any status but optimal an error.
+     - ``tests/test_budget_*.py``: unequal nets in both orders, an insensitive net, an
+       infeasible budget.
+   * - R5
+     - Coupling counted as ground capacitance, and a missing net summed to zero.
+     - serious
+     - Coupling pairs (``cw_in__out``, ``cw_outp__outn``) are variables of their own. A
+       missing net is an error.
+     - Test of a coupling capacitor across an inverting gain against its Miller value.
+       budget-check itself comes with the layout (later).
+   * - R6
+     - An untrimmed 3-sigma offset adds up to 12.7 ps of jitter while the nominal bench
+       passes.
+     - serious
+     - Offset target of 1 mV at 3 sigma. The jitter budget carries the offset term.
+     - Row ``dj_mismatch``: ``prbs`` on ten seeded mismatch samples at tt.
+   * - R7
+     - A plain one-stage Gm leaves 3.3 mV at 3 sigma.
+     - moderate
+     - Gm stage of at least 41 dB with a cascoded pmos input pair of 192 um2 each.
+     - Row ``offset`` (30 samples). The ``ac`` bench prints ``ocl_gain_db``.
+   * - R8
+     - The degenerated sink alone cannot take the overload's mean current.
+     - moderate
+     - Fixed sinks plus a steered pair on a 0.6 mA tail.
+     - ``overload`` bench prints ``tail_min_v`` and the steering voltage
+       (``vsteer_diff_mv``). The pair's currents are not printed, because device currents
+       cannot be probed once tia_pair is extracted.
+   * - R9
+     - The post-amplifier's off collector rises under 1 mApp overload. At 2.625 V the pair
+       reached 1.59 V (simulated, tt).
+     - moderate
+     - A larger common-mode drop above the loads (a diode plus 48 ohm of rsil).
+     - Row ``vce_overload``, binding, at 2.625 V and every corner.
+   * - R10
+     - ``ref_ratio`` passes a start-up that never turns off, and a failed operating point
+       falls back silently to a transient one.
+     - moderate
+     - ``optran 1 1 1 0 0 0`` in ``[spice] init``. The bench also prints the start-up
+       branch's current and the PTAT current against VT*ln(N)/R.
+     - ``startup`` bench at five corners (row ``startup``). The run without the start-up
+       device was made once by hand. Its planted fault comes later.
+   * - R11
+     - Probes behind the ``rxfe`` wrapper are not rewritten after extraction.
+     - serious
+     - ``cells/rxfe.sp`` holds instance lines that every bench includes at its top level.
+     - ``vce`` bench on the extracted tia_pair (later).
+   * - R12
+     - A checker that tries both signs passes a swapped output.
+     - moderate
+     - outp - outn rises with photocurrent. The checker takes that sign and searches only
+       the latency.
+     - ``tests/test_eye.py``: a swapped-sign waveform gives bit errors.
+   * - R13
+     - An AC sweep from 1 kHz finds the offset loop's corner as the bandwidth.
+     - moderate
+     - Bandwidth is searched upward from 100 MHz. The low corner is its own figure.
+     - ``ac`` bench prints ``bw_ghz`` and ``f_low_mhz``.
+   * - R14
+     - Positive sensitivities, and a perturbation inside ``.subckt tia`` that moves both
+       copies.
+     - moderate
+     - Perturbation per instance in the flattened netlist. A positive sensitivity keeps its
+       sign and earns no credit.
+     - ``tests/test_budget_*.py``: a net of positive sensitivity.
+   * - R15
+     - A prediction of no change passes ``budget_bw`` when the real loss is under 9 %.
+     - moderate
+     - The ``budget`` bench also prints the error of the predicted change.
+     - Later, with budget-check and the layout.
+   * - R16
+     - The offset loop's sign is unstated, and a flipped sign latches the loop.
+     - moderate
+     - Sign chain stated in the README. Loop opened at the steering wire by Tian's method.
+     - ``stab`` bench at five corners (row ``ocl_margin``).
+   * - S1
+     - At 2.625 V and 1 mApp the post-amplifier's Vce passes 1.5 V, and no gating row sees
+       it.
+     - serious
+     - As R9. The overload Vce row is binding.
+     - Row ``vce_overload`` at every corner.
+   * - S2
+     - The wires between tia_pair and postamp are in no netlist once both are extracted.
+     - moderate
+     - Their estimated loads (``cw_outs``, ``cw_outr``) stay in the top wiring, which is
+       never extracted, and are budget variables like the others.
+     - budget-check on the extracted blocks (later). The estimates must then come from the
+       drawn placement.

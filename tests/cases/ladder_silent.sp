@@ -1,0 +1,20 @@
+RC ladder that prints no figure
+.subckt stage in out gnd
+r1 in out 100
+cnode out gnd 100f
+cw_out out gnd 10f
+.ends
+.subckt ladder in out gnd
+xa in mid gnd stage
+xb mid out gnd stage
+.ends
+vin src 0 dc 0 ac 1
+xl src out 0 ladder
+.control
+set num_threads=1
+ac dec 400 1e7 1e12
+let reference = vdb(out)[0] - 3.0103
+meas ac bw when vdb(out)=$&reference fall=1
+let bw_ghz = bw / 1e9
+.endc
+.end

@@ -1,0 +1,152 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from budget.netlist import variables
+from budget.sens import SensError, fit, load_limits, measure_corner, perturbed, sensitivity_corners
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FEMTO = 1e-15
+
+
+def sensitivities(deck, folder):
+    rows = measure_corner(CASES / deck, "tt", folder, jobs=4)
+    return {row["variable"]: row for row in rows}
+
+
+def secants(bandwidth, estimate_ff):
+    """Mean of the closed-form secants over 1x and 2x, and the derivative, in GHz/fF."""
+    base = bandwidth(0.0)
+    first = (bandwidth(estimate_ff) - base) / estimate_ff
+    second = (bandwidth(2 * estimate_ff) - base) / (2 * estimate_ff)
+    step = 1e-4 * estimate_ff
+    derivative = (bandwidth(step) - bandwidth(-step)) / (2 * step)
+    return (first + second) / 2, derivative
+
+
+def ladder_ghz(c1, c2, resistance=100.0):
+    """-3 dB frequency of R-C1-R-C2 driven by a source: 1 / (1 + s*a + s^2*b)."""
+    a = resistance * c1 + 2 * resistance * c2
+    b = resistance ** 2 * c1 * c2
+    y = (-(a * a - 2 * b) + math.sqrt((a * a - 2 * b) ** 2 + 4 * b * b)) / (2 * b * b)
+    return math.sqrt(y) / (2 * math.pi) / 1e9
+
+
+def loop_ghz(tau1, tau2, gain=9.0):
+    """-3 dB frequency of A / ((1 + s*tau1) * (1 + s*tau2) + A)."""
+    a, b, c = (tau1 * tau2) ** 2, (tau1 + tau2) ** 2 - 2 * (1 + gain) * tau1 * tau2, -(1 + gain) ** 2
+    y = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    return math.sqrt(y) / (2 * math.pi) / 1e9
+
+
+def slope(row):
+    return float(row["s_ghz_per_ff"])
+
+
+def test_ngspice_is_on_path():
+    assert shutil.which("ngspice"), "ngspice is needed by the budget tests"
+
+
+def test_sensitivity_corners_come_from_the_limits():
+    assert sensitivity_corners(load_limits(ROOT / "signoff" / "rxfe.limits.toml")) == ["tt", "ss_hot"]
+
+
+def test_secant_fit_and_residual():
+    result = fit(5.0, 10.0, 9.0, 7.6)
+    assert result.secant1 == pytest.approx(-0.2)
+    assert result.secant2 == pytest.approx(-0.24)
+    assert result.slope == pytest.approx(-0.22)
+    assert result.residual == pytest.approx(0.04)
+    assert not result.insensitive
+    assert fit(5.0, 10.0, 10.1, 9.9).insensitive
+    assert fit(5.0, 10.0, 10.0, 10.0).insensitive
+
+
+def test_rc_ladder_against_closed_form(tmp_path):
+    found = sensitivities("ladder.sp", tmp_path)
+    node = 110 * FEMTO
+    first, first_derivative = secants(lambda extra: ladder_ghz(node + extra * FEMTO, node), 10.0)
+    last, last_derivative = secants(lambda extra: ladder_ghz(node, node + extra * FEMTO), 10.0)
+
+    # xl_xa_cw_out sits on the inner net xl.mid, xl_xb_cw_out on the port out
+    assert found["xl_xa_cw_out"]["node_a"] == "xl.mid"
+    assert slope(found["xl_xa_cw_out"]) == pytest.approx(first, rel=0.01)
+    assert slope(found["xl_xb_cw_out"]) == pytest.approx(last, rel=0.01)
+    assert slope(found["xl_xa_cw_out"]) == pytest.approx(first_derivative, rel=0.1)
+    assert slope(found["xl_xb_cw_out"]) == pytest.approx(last_derivative, rel=0.1)
+    assert float(found["xl_xa_cw_out"]["bw0_ghz"]) == pytest.approx(ladder_ghz(node, node), rel=1e-3)
+    assert not any(row["insensitive"] for row in found.values())
+
+
+@pytest.mark.parametrize("deck, larger, smaller", [("pair_ab.sp", "cw_b", "cw_a"), ("pair_ba.sp", "cw_a", "cw_b")])
+def test_unequal_nets_ranked_in_both_orders(tmp_path, deck, larger, smaller):
+    found = sensitivities(deck, tmp_path)
+    assert slope(found[larger]) < slope(found[smaller]) < 0
+    ranked = sorted(found, key=lambda name: abs(slope(found[name])), reverse=True)
+    assert ranked == [larger, smaller]
+    node = 110 * FEMTO
+    assert slope(found[larger]) == pytest.approx(secants(lambda extra: ladder_ghz(node, node + extra * FEMTO), 10.0)[0], rel=0.01)
+    assert slope(found[smaller]) == pytest.approx(secants(lambda extra: ladder_ghz(node + extra * FEMTO, node), 10.0)[0], rel=0.01)
+
+
+def test_positive_sensitivity_keeps_its_sign(tmp_path):
+    found = sensitivities("loop_positive.sp", tmp_path)
+    tau1 = 400 * 100 * FEMTO
+
+    def with_out(extra):
+        return loop_ghz(tau1, 100 * (10 + extra) * FEMTO)
+
+    def with_n1(extra):
+        return loop_ghz(400 * (100 + extra) * FEMTO, 100 * 10 * FEMTO)
+
+    assert slope(found["xamp_cw_out"]) > 0
+    assert found["xamp_cw_out"]["insensitive"] == 0
+    assert slope(found["xamp_cw_out"]) == pytest.approx(secants(with_out, 2.0)[0], rel=0.02)
+    assert slope(found["xamp_cw_n1"]) < 0
+    assert slope(found["xamp_cw_n1"]) == pytest.approx(secants(with_n1, 10.0)[0], rel=0.02)
+
+
+def test_coupling_across_inverting_gain_is_its_miller_value(tmp_path):
+    found = sensitivities("miller.sp", tmp_path)
+    gain = 4.0
+    coupling, grounded = slope(found["cw_in__out"]), slope(found["cw_in"])
+    # cw_in is (1 + A) times cw_in__out, so both see the same steps of Miller capacitance
+    assert coupling == pytest.approx((1 + gain) * grounded, rel=0.02)
+
+    def single_pole(total_ff):
+        return 1 / (2 * math.pi * 1e3 * total_ff * FEMTO) / 1e9
+
+    expected = secants(lambda extra: single_pole(120 + (1 + gain) * extra), 2.0)[0]
+    assert coupling == pytest.approx(expected, rel=0.01)
+    assert found["cw_in__out"]["node_a"] == "in" and found["cw_in__out"]["node_b"] == "out"
+
+
+def test_added_capacitor_goes_after_the_title_and_includes_become_absolute(tmp_path):
+    deck = CASES / "tia_top.sp"
+    variable = variables(deck)[3]
+    lines = perturbed(deck.read_text(), deck.parent, variable, 12e-15).split("\n")
+    assert lines[0].startswith("*")
+    assert lines[1] == "cbudget_added xtp.xs.e 0 1.200000000e-14"
+    assert f".include {(CASES / 'tia_cells.spice').resolve()}" in lines
+    assert f".lib {(CASES / 'devices.lib').resolve()} typ" in lines
+
+
+@pytest.mark.parametrize("deck, words", [("ladder_short_sweep.sp", "Error: measure  bw"),
+                                         ("ladder_silent.sp", "printed no 'bw_ghz = number'")])
+def test_failed_run_is_an_error(tmp_path, deck, words):
+    with pytest.raises(SensError, match=None) as raised:
+        measure_corner(CASES / deck, "tt", tmp_path, jobs=2)
+    assert words in str(raised.value)
+
+
+def test_inner_net_two_levels_down(tmp_path):
+    found = sensitivities("nested.sp", tmp_path)
+    assert found["x1_x2_cw_n"]["node_a"] == "x1.x2.n"
+
+    def single_pole(extra):
+        return 1 / (2 * math.pi * 1e3 * (110 + extra) * FEMTO) / 1e9
+
+    assert slope(found["x1_x2_cw_n"]) == pytest.approx(secants(single_pole, 10.0)[0], rel=0.01)
