@@ -2,17 +2,17 @@ ptat startup: PTAT current after a slow supply ramp from rest, against the inten
 xbias vbt vbs vcc 0 ptat
 
 * supply, 0 to vdd in 10 us
-* The dc value serves the operating point; the transient starts from zero with uic.
+* The dc value serves the operating point, the ramp the uic transient.
 vcc vcc 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd})
 
-* bias line loads, the gates of the blocks downstream
+* gate loads of the blocks downstream
 xloadt 0 vbt 0 0 sg13_lv_nmos w=700u l=0.5u ng=70 as=136p ad=133p ps=747.2u pd=726.6u
 xloads 0 vbs 0 0 sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 
-* current probes
-* Each copies a reference diode of the cell at its own gate and drain voltage (the
-* drain follows the line through a unity VCVS), so the ammeter reads the line's current
-* without touching the cell. The core current is the vbt copy over 4, the mirror ratio.
+* line current probes
+* Each copies a reference diode of the cell, with its drain driven to the line voltage
+* by a unity VCVS, so the ammeter reads the line current without touching the cell.
+* The core current is the vbt copy over 4, the cell's mirror ratio.
 ecopyt copyt_drive 0 vbt 0 1
 vcopyt copyt_drive copyt_drain 0
 xcopyt copyt_drain vbt 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
@@ -21,34 +21,35 @@ vcopys copys_drive copys_drain 0
 xcopys copys_drain vbs copys_source 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcopys_r copys_source 0 0 rppd w=1u l=38u b=0
 
-* replica of the PTAT resistor (keep it equal to xr of the cell) at the core current,
-* so that the theory uses the resistance of this corner and temperature
+* PTAT resistor replica
+* Same size as xr in the cell, at the core current, so the theory takes the resistance
+* of this corner and temperature.
 irep 0 rep 25u
-xrep rep 0 0 rsil w=1u l=322u b=0
+xrep rep 0 0 rsil w=1u l=321.9u b=0
 
 * run temperature in kelvin
 btemp kelvin 0 v=temper+273.15
 
+* intended state
 .nodeset v(xbias.mirror)={vdd-1.1} v(xbias.cascode)=1.8 v(xbias.base)=0.78
 .nodeset v(xbias.collector)=0.75 v(xbias.emitter)=0.055 v(vbt)=0.45
 .nodeset v(xbias.vbs_diode)=1 v(vbs)=1
 
-* ngspice also starts a uic transient from the nodeset values, which would hand the
-* ramp a running core; these zero ICs hold the transient to rest and leave the op alone.
+* rest for the ramp
+* ngspice also starts a uic transient from the nodeset values, which hands the ramp a
+* running core. These zero ICs hold the transient at rest and leave the op alone.
 .ic v(xbias.mirror)=0 v(xbias.cascode)=0 v(xbias.base)=0
 .ic v(xbias.collector)=0 v(xbias.emitter)=0 v(vbt)=0
 .ic v(xbias.vbs_diode)=0 v(vbs)=0
 
+* The start-up current is read from its devices' own ids, which holds while ptat is
+* simulated from its schematic.
 .save v(vcc) v(vbt) v(vbs) i(vcc) i(vcopyt) i(vcopys) v(rep) v(kelvin)
 .save v(xbias.base) v(xbias.collector) v(xbias.emitter) v(xbias.vbs_diode)
 .save @n.xbias.xms1.nsg13_hv_nmos[ids] @n.xbias.xms2.nsg13_hv_pmos[ids]
 
-* npn13G2's thermal node went to NaN in the trapezoidal ramp at ff_cold, so the
-* transient integrates with gear.
-.option method=gear
-
 .control
-* intended state
+* operating point
 op
 let core_op = i(vcopyt) / 4
 let r_ptat = v(rep) / 25e-6
@@ -59,11 +60,15 @@ let vbs_v = v(vbs)
 let i_vcc_ma = -i(vcc) * 1e3
 let i_vbt_ua = i(vcopyt) * 1e6
 let i_vbs_ua = i(vcopys) * 1e6
+set core_op = "$&core_op"
+
+* HBT collector-emitter and sg13_lv terminal voltages
+* The xq1 units have their collector on the base, and both lv diodes sit on ground, so
+* their drains carry the largest difference.
 let vce_q1 = v(xbias.base)
 let vce_q2 = v(xbias.collector) - v(xbias.emitter)
-let vce_max_v = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
-let lv_max_v = (v(vbt) + v(xbias.vbs_diode) + abs(v(vbt) - v(xbias.vbs_diode))) / 2
-set core_op = "$&core_op"
+let vce_op = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
+let lv_op = (v(vbt) + v(xbias.vbs_diode) + abs(v(vbt) - v(xbias.vbs_diode))) / 2
 
 * slow ramp from rest
 tran 20n 30u uic
@@ -73,6 +78,16 @@ let startup_tran = abs(@n.xbias.xms1.nsg13_hv_nmos[ids]) + abs(@n.xbias.xms2.nsg
 let ref_ratio = core_tran[last] / 4 / $core_op
 let i_startup_ua = startup_tran[last] * 1e6
 
+* worst of operating point and ramp
+let vce_q1 = vecmax(v(xbias.base))
+let vce_q2 = vecmax(v(xbias.collector) - v(xbias.emitter))
+let vce_tran = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2)) / 2
+let vce_max_v = (vce_tran + op1.vce_op + abs(vce_tran - op1.vce_op)) / 2
+let lv_vbt = vecmax(v(vbt))
+let lv_vbs = vecmax(v(xbias.vbs_diode))
+let lv_tran = (lv_vbt + lv_vbs + abs(lv_vbt - lv_vbs)) / 2
+let lv_max_v = (lv_tran + op1.lv_op + abs(lv_tran - op1.lv_op)) / 2
+
 echo "ref_ratio = $&ref_ratio"
 echo "i_startup_ua = $&i_startup_ua"
 echo "ptat_vs_theory = $&op1.ptat_vs_theory"
@@ -81,7 +96,7 @@ echo "vbs_v = $&op1.vbs_v"
 echo "i_vcc_ma = $&op1.i_vcc_ma"
 echo "i_vbt_ua = $&op1.i_vbt_ua"
 echo "i_vbs_ua = $&op1.i_vbs_ua"
-echo "vce_max_v = $&op1.vce_max_v"
-echo "lv_max_v = $&op1.lv_max_v"
+echo "vce_max_v = $&vce_max_v"
+echo "lv_max_v = $&lv_max_v"
 .endc
 .end

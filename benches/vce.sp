@@ -23,8 +23,10 @@ let vce_tia_r = v(outr) - v(xtp.xr.e)
 let vce_pa_p = v(outp) - v(xpa.ep)
 let vce_pa_n = v(outn) - v(xpa.en)
 let vce_pa_d = v(vcc) - v(xpa.top)
+let vce_ptat_1 = v(xbias.base)
+let vce_ptat_8 = v(xbias.collector) - v(xbias.emitter)
 let vce_max_v = 0
-foreach name vce_tia_s vce_tia_r vce_pa_p vce_pa_n vce_pa_d
+foreach name vce_tia_s vce_tia_r vce_pa_p vce_pa_n vce_pa_d vce_ptat_1 vce_ptat_8
   let top = vecmax($name)
   echo "$name max $&top"
   if top > vce_max_v
