@@ -6,9 +6,9 @@
 xqd vcc vcc top gnd npn13G2 Nx=8
 xrd top loadtop gnd rsil w=4u l=26u
 
-* loads, about 108 ohm
-xrlp loadtop outp gnd rppd w=4u l=1.4u
-xrln loadtop outn gnd rppd w=4u l=1.4u
+* loads, about 115 ohm
+xrlp loadtop outp gnd rppd w=4u l=1.5u
+xrln loadtop outn gnd rppd w=4u l=1.5u
 
 * input pair, inp drives outp's transistor
 xq1 outp inp ep gnd npn13G2 Nx=4

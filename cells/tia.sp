@@ -4,8 +4,8 @@
 * gain stage
 * Nx=4 keeps Q1 near its fT peak at 3 mA with its density above the post-amplifier's
 xq1 out in e gnd npn13G2 Nx=4
-* about 3 ohm, only to even out Q1 and the replica
-xre e gnd gnd rsil w=4u l=0.5u
+* about 1.6 ohm, only to even out Q1 and the replica; wide for its current density
+xre e gnd gnd rsil w=10u l=1u
 * about 310 ohm, carries Q1 plus both sinks from (VCC - Vout)
 xrc vcc out gnd rppd w=4u l=4.5u
 

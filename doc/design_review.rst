@@ -80,8 +80,10 @@ in ``signoff/pending``.
      - moderate
      - ``optran 1 1 1 0 0 0`` in ``[spice] init``. The bench also prints the start-up
        branch's current and the PTAT current against VT*ln(N)/R.
-     - ``startup`` bench at five corners (row ``startup``). The run without the start-up
-       device was made once by hand. Its planted fault comes later.
+     - ``startup`` bench at five corners (row ``startup``). The planted fault
+       ``startup_injector_miswired`` fails that row at every corner. A run with the start-up
+       injector removed, made once outside CI, failed only at ss_cold and ff_cold, because the
+       core starts from leakage when warm.
    * - R11
      - Probes behind the ``rxfe`` wrapper are not rewritten after extraction.
      - serious
