@@ -35,29 +35,29 @@ which lowers outp - outn, and the Gm stage drives vsteerp - vsteern up with outp
 
 ## Results
 
-Worst case over the five corners (tt; ss_cold, ss_hot at 2.375 V; ff_cold, ff_hot at
-2.625 V), from `signoff sim signoff/rxfe.toml ac noise prbs overload vce offset power startup
+Figures at tt and the worst of the five corners (tt; ss_cold, ss_hot at 2.375 V; ff_cold,
+ff_hot at 2.625 V), from `signoff sim signoff/rxfe.toml ac noise prbs overload vce offset power startup
 stab` on the schematics of this revision. No block is drawn yet, so every figure is from the
 schematic with estimated wire loads, and none is extracted.
 
-| Row | Limit | Worst | Unit | Where |
-|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 60 | 62.25 | dBohm | tt |
-| -3 dB bandwidth | at least 7 | 9.84 | GHz | ss_hot |
-| Largest HBT Vce, 20 uApp PRBS7, 2.625 V | at most 1.5 | 1.20 | V | ss_hot |
-| Input-referred noise to 7 GHz | at most 2 | 1.35 | uA | tt |
-| Deterministic jitter, 20 uApp | at most 12 | 0.35 | ps | ff_cold |
-| Output offset, mean +- 3 sigma (30 samples) | +- 3 | 0.78 | mV | tt |
-| Supply power | at most 40 | 36.1 | mW | tt |
-| Bit errors, PRBS7 at 20 uApp | 0 | 0 | | every corner |
-| TIA peaking | at most 2 | 0.15 | dB | ff_cold |
-| Offset loop peaking | at most 1 | 0.11 | dB | ff_hot |
-| PTAT start-up ratio | 0.95 to 1.05 | 1.0002 | | tt |
-| Jitter with mismatch (10 samples) | at most 12 | 1.96 | ps | tt |
-| HBT Vce under 1 mApp overload, 2.625 V | at most 1.5 | 1.44 | V | ss_cold |
-| Offset loop phase margin | at least 60 | 85.4 | deg | ff_cold |
-| Bandwidth at tt (stretch) | at least 9 | 12.92 | GHz | tt |
-| Jitter at 1 mApp overload (stretch) | at most 20 | 4.52 | ps | ss_hot |
+| Row | Limit | tt | Worst corner | Unit | Where |
+|---|---|---|---|---|---|
+| Differential transimpedance at 100 MHz | at least 60 | 62.25 | 62.25 | dBohm | tt only |
+| -3 dB bandwidth | at least 7 | 12.92 | 9.84 | GHz | ss_hot |
+| Largest HBT Vce, 20 uApp PRBS7, 2.625 V | at most 1.5 | 1.18 | 1.20 | V | ss_hot |
+| Input-referred noise to 7 GHz | at most 2 | 1.35 | 1.35 | uA | tt only |
+| Deterministic jitter, 20 uApp | at most 12 | 0.32 | 0.35 | ps | ff_cold |
+| Output offset, mean +- 3 sigma (30 samples) | +- 3 | +0.78 / -0.75 | | mV | tt only |
+| Supply power | at most 40 | 36.1 | 36.1 | mW | tt only |
+| Bit errors, PRBS7 at 20 uApp | 0 | 0 | 0 | | every corner |
+| TIA peaking | at most 2 | 0.12 | 0.15 | dB | ff_cold |
+| Offset loop peaking | at most 1 | 0.07 | 0.11 | dB | ff_hot |
+| PTAT start-up ratio | 0.95 to 1.05 | 1.0002 | 0.9999 | | ss_cold |
+| Jitter with mismatch (10 samples) | at most 12 | 1.96 | | ps | tt only |
+| HBT Vce under 1 mApp overload, 2.625 V | at most 1.5 | 1.39 | 1.44 | V | ss_cold |
+| Offset loop phase margin | at least 60 | 87.3 | 85.4 | deg | ff_cold |
+| Bandwidth at tt (stretch) | at least 9 | 12.92 | | GHz | tt only |
+| Jitter at 1 mApp overload (stretch) | at most 20 | 1.04 | 4.52 | ps | ss_hot |
 
 Bandwidth is 12.92 GHz at tt and 9.84 GHz at ss_hot on the schematic (ratio 0.76). The
 extracted layout may cost up to 15 % by the capacitance budget, which leaves 8.4 GHz
@@ -90,8 +90,8 @@ repository's root on a machine with ngspice, the IHP SG13G2 kit under `PDK_ROOT`
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
-verdict is SIGNOFF OPEN. `.ci/run` runs `make check`; a whole run took WALLTIME on an
-8-core machine.
+verdict is SIGNOFF OPEN. `.ci/run` runs `make check`. On a clean clone of this revision it took 102 s on an 8-core
+machine, pip installs included.
 
 Other targets:
 
