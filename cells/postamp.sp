@@ -2,7 +2,8 @@
 .subckt postamp inp inn outp outn vbt vcc gnd
 
 * common-mode drop
-* a diode plus a little rsil: its fall with temperature follows the emitters'
+* A diode plus about 48 ohm of rsil. The 0.27 V on the rsil keeps the off collector's Vce
+* under 1.5 V at 2.625 V in overload, and the diode's fall with temperature follows the emitters'.
 xqd vcc vcc top gnd npn13G2 Nx=8
 xrd top loadtop gnd rsil w=4u l=26u
 

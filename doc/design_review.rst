@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who saw only the requirements
-and the plan, and again later from the requirements alone. The table keeps each failing
-case they could show, its severity, the fix (or why there is none) and the test or run that
+The plan was checked for faults before any circuit existed, from the requirements and the
+plan alone, and once more later (rows S1 and S2). Each row below is a failing case that
+could be shown, with its severity, the fix (or why there is none) and the test or run that
 covers it now. "Later" marks a run that needs a part not built yet. Those parts are listed
 in ``signoff/pending``.
 
@@ -46,10 +46,10 @@ in ``signoff/pending``.
    * - R5
      - Coupling counted as ground capacitance, and a missing net summed to zero.
      - serious
-     - Coupling pairs (``cw_in__out``, ``cw_outp__outn``) are variables of their own. A
-       missing net is an error.
+     - Coupling pairs (``cw_in__out``, ``cw_outp__outn``) are variables of their own, with
+       sensitivities from a perturbed coupling capacitor.
      - Test of a coupling capacitor across an inverting gain against its Miller value.
-       budget-check itself comes with the layout (later).
+       budget-check, which must fail on a missing net, comes with the layout (later).
    * - R6
      - An untrimmed 3-sigma offset adds up to 12.7 ps of jitter while the nominal bench
        passes.

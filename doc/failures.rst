@@ -12,7 +12,7 @@ whose base is ``outs`` (tt), over the 1.5 V limit. At full switching the off col
 to the load's top node, while its emitter is pulled by its own tail to ``It*Rdeg`` below the
 other emitter, and the offset loop lowers the TIA common mode by about ``Ipd*RF/2``. The
 common-mode drop above the loads was a diode alone (about 0.88 V at 6 mA). The fix adds
-about 48 ohm of rsil under the diode, so the top node sits 0.29 V lower. The overload bench
+about 48 ohm of rsil under the diode, so the top node sits 0.27 V lower. The overload bench
 with ideal bias stand-ins then gave 1.45 V at ff_cold, the worst corner. The cost is a low
 pair Vce at ss_hot and 2.375 V (0.46 V at the operating point), where overload drives the
 on side close to saturation.
