@@ -17,7 +17,7 @@ cloadn outn 0 50f
 op
 ac dec 40 10 100e9
 let zdiff = db(v(outp) - v(outn))
-let zs = db(v(outs))
+let zs = db(v(xcore.outs))
 
 meas ac zt_dbohm find zdiff at=100e6
 meas ac zs_mid find zs at=100e6

@@ -22,11 +22,11 @@ set wr_vecnames
 wrdata eye.txt vdiff
 
 * every HBT, collector minus emitter
-let vce_tia_s = v(outs) - v(xtp.xs.e)
-let vce_tia_r = v(outr) - v(xtp.xr.e)
-let vce_pa_p = v(outp) - v(xpa.ep)
-let vce_pa_n = v(outn) - v(xpa.en)
-let vce_pa_d = v(vcc) - v(xpa.top)
+let vce_tia_s = v(xcore.outs) - v(xcore.xtp.xs.e)
+let vce_tia_r = v(xcore.outr) - v(xcore.xtp.xr.e)
+let vce_pa_p = v(outp) - v(xcore.xpa.ep)
+let vce_pa_n = v(outn) - v(xcore.xpa.en)
+let vce_pa_d = v(vcc) - v(xcore.xpa.top)
 let vce_ptat_1 = v(xbias.base)
 let vce_ptat_8 = v(xbias.collector) - v(xbias.emitter)
 let vce_max_v = 0
@@ -39,9 +39,12 @@ end
 echo "vce_max_v = $&vce_max_v"
 
 * tails' least drain voltage
+let tail_p = v(xcore.xpa.ep)
+let tail_n = v(xcore.xpa.en)
+let tail_st = v(xcore.xtp.vtail)
 let tail_min_v = 10
-foreach name xpa.ep xpa.en xtp.vtail
-  let low = vecmin(v($name))
+foreach name tail_p tail_n tail_st
+  let low = vecmin($name)
   if low < tail_min_v
     let tail_min_v = low
   end

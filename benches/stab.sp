@@ -7,12 +7,9 @@ rxfe stab: offset-loop gain and phase margin, opened at the steering wires
 * frequency. The DC path stays closed, so the loop settles.
 
 * the rxfe wiring, with the steering wires split at the probes
-xtp in outs outr vsteerp vsteern vbt vbs vcc gnd tia_pair
-xpa outs outr outp outn vbt vcc gnd postamp
+xcore in outp outn vsteerp vsteern vbt vbs vcc gnd core
 xol outp outn vsteerxp vsteerxn vbt vcc gnd ocl
 xbias vbt vbs vcc gnd ptat
-cw_outs outs gnd 10f
-cw_outr outr gnd 10f
 
 * probes
 vprobep vsteerxp vsteerp dc 0 ac 0

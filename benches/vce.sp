@@ -18,11 +18,11 @@ op
 tran 2p 12.9n 0 4p
 
 * every HBT, collector minus emitter
-let vce_tia_s = v(outs) - v(xtp.xs.e)
-let vce_tia_r = v(outr) - v(xtp.xr.e)
-let vce_pa_p = v(outp) - v(xpa.ep)
-let vce_pa_n = v(outn) - v(xpa.en)
-let vce_pa_d = v(vcc) - v(xpa.top)
+let vce_tia_s = v(xcore.outs) - v(xcore.xtp.xs.e)
+let vce_tia_r = v(xcore.outr) - v(xcore.xtp.xr.e)
+let vce_pa_p = v(outp) - v(xcore.xpa.ep)
+let vce_pa_n = v(outn) - v(xcore.xpa.en)
+let vce_pa_d = v(vcc) - v(xcore.xpa.top)
 let vce_ptat_1 = v(xbias.base)
 let vce_ptat_8 = v(xbias.collector) - v(xbias.emitter)
 let vce_max_v = 0
@@ -36,12 +36,12 @@ end
 echo "vce_max_v = $&vce_max_v"
 
 * sg13_lv devices: the steered pair and sinks, drain to source and gate to source
-let lv_st_s = v(in) - v(xtp.vtail)
-let lv_st_r = v(xtp.inr) - v(xtp.vtail)
-let lv_gs_s = v(vsteerp) - v(xtp.vtail)
-let lv_gs_r = v(vsteern) - v(xtp.vtail)
-let lv_tail_p = v(xpa.ep)
-let lv_tail_n = v(xpa.en)
+let lv_st_s = v(in) - v(xcore.xtp.vtail)
+let lv_st_r = v(xcore.xtp.inr) - v(xcore.xtp.vtail)
+let lv_gs_s = v(vsteerp) - v(xcore.xtp.vtail)
+let lv_gs_r = v(vsteern) - v(xcore.xtp.vtail)
+let lv_tail_p = v(xcore.xpa.ep)
+let lv_tail_n = v(xcore.xpa.en)
 let lv_vmax_v = 0
 foreach name lv_st_s lv_st_r lv_gs_s lv_gs_r lv_tail_p lv_tail_n
   let top = vecmax(abs($name))

@@ -24,10 +24,4 @@ xcdeg ep en cap_cmim w=16u l=16u
 xmtp ep vbt gnd gnd sg13_lv_nmos w=300u l=0.5u ng=60 ad=51p as=52.7p pd=20.4u ps=31.1u
 xmtn en vbt gnd gnd sg13_lv_nmos w=300u l=0.5u ng=60 ad=51p as=52.7p pd=20.4u ps=31.1u
 
-* wire loads
-cw_outp outp gnd 6f
-cw_outn outn gnd 6f
-cw_outp__outn outp outn 2f
-cw_ep ep gnd 4f
-cw_en en gnd 4f
 .ends postamp

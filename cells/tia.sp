@@ -21,8 +21,4 @@ xrs s gnd gnd rppd w=10u l=38u
 * steered half, gate from the offset loop
 xmt in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11u
 
-* wire loads
-cw_in in gnd 8f
-cw_out out gnd 6f
-cw_in__out in out 1f
 .ends tia

@@ -10,5 +10,4 @@ xcd inr gnd cap_cmim w=10u l=10u
 * steered pair tail, 0.6 mA from vbt
 xmtail vtail vbt gnd gnd sg13_lv_nmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=4.1u ps=14.8u
 
-cw_vtail vtail gnd 4f
 .ends tia_pair
