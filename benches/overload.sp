@@ -22,15 +22,17 @@ set wr_vecnames
 wrdata eye.txt vdiff
 
 * every HBT, collector minus emitter
-let vce_tia_s = v(xcore.outs) - v(xcore.xtp.xs.e)
-let vce_tia_r = v(xcore.outr) - v(xcore.xtp.xr.e)
+let vce_tia_s = v(xcore.outs) - v(xcore.xtp.xs.ea)
+let vce_tia_s2 = v(xcore.outs) - v(xcore.xtp.xs.eb)
+let vce_tia_r = v(xcore.outr) - v(xcore.xtp.xr.ea)
+let vce_tia_r2 = v(xcore.outr) - v(xcore.xtp.xr.eb)
 let vce_pa_p = v(outp) - v(xcore.xpa.ep)
 let vce_pa_n = v(outn) - v(xcore.xpa.en)
 let vce_pa_d = v(vcc) - v(xcore.xpa.top)
 let vce_ptat_1 = v(xbias.base)
 let vce_ptat_8 = v(xbias.collector) - v(xbias.emitter)
 let vce_max_v = 0
-foreach name vce_tia_s vce_tia_r vce_pa_p vce_pa_n vce_pa_d vce_ptat_1 vce_ptat_8
+foreach name vce_tia_s vce_tia_s2 vce_tia_r vce_tia_r2 vce_pa_p vce_pa_n vce_pa_d vce_ptat_1 vce_ptat_8
   let top = vecmax($name)
   if top > vce_max_v
     let vce_max_v = top

@@ -1,24 +1,35 @@
 * shunt-feedback common-emitter TIA, one half of tia_pair
 .subckt tia in out vsteer vtail vbs vcc gnd
+* Every device is split in two halves (a, b) so that the layout can place the signal and
+* replica TIAs in common-centroid order, S R R S. The halves are separate instances because
+* LVS compares the drawn devices one to one. Each half of Q1 has its own emitter resistor and
+* each half of the sink its own degeneration, so that no wire joins the outer columns there.
 
 * gain stage
-* Nx=4 keeps Q1 near its fT peak at 3 mA with its density above the post-amplifier's
-xq1 out in e gnd npn13G2 Nx=4
+* 2 x Nx=2 keeps Q1 near its fT peak at 3 mA with its density above the post-amplifier's
+xq1a out in ea gnd npn13G2 Nx=2
+xq1b out in eb gnd npn13G2 Nx=2
 * about 1.6 ohm, only to even out Q1 and the replica; wide for its current density
-xre e gnd gnd rsil w=10u l=1u
+xrea ea gnd gnd rsil w=5u l=1u
+xreb eb gnd gnd rsil w=5u l=1u
 * about 310 ohm, carries Q1 plus both sinks from (VCC - Vout)
-xrc vcc out gnd rppd w=4u l=4.5u
+xrca vcc out gnd rppd w=2u l=4.5u
+xrcb vcc out gnd rppd w=2u l=4.5u
 
 * feedback
 * about 390 ohm in rsil, like the PTAT resistor, so Isink*RF is PTAT
-xrf out in gnd rsil w=1u l=55u
+xrfa out mid gnd rsil w=1u l=27.5u
+xrfb mid in gnd rsil w=1u l=27.5u
 
 * fixed sink, x10 copy of the vbs reference
 * 1 kohm of degeneration keeps its noise near 4kT/R
-xms in vbs s gnd sg13_lv_nmos w=40u l=0.5u ng=4 ad=6.8p as=10.2p pd=1.4u ps=22u
-xrs s gnd gnd rppd w=10u l=38u
+xmsa in vbs sa gnd sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=0.7u ps=21.4u
+xmsb in vbs sb gnd sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=0.7u ps=21.4u
+xrsa sa gnd gnd rppd w=5u l=38u
+xrsb sb gnd gnd rppd w=5u l=38u
 
 * steered half, gate from the offset loop
-xmt in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11u
+xmta in vsteer vtail gnd sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=5.7u ps=5.7u
+xmtb in vsteer vtail gnd sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=5.7u ps=5.7u
 
 .ends tia
