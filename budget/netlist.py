@@ -1,6 +1,8 @@
-"""Wire loads (cw_*) of a SPICE deck, flattened to the node names ngspice uses."""
+"""Wire loads of a SPICE deck (cw_* capacitors and the estimates table), flattened to the node
+names ngspice uses."""
 
 import ast
+import csv
 import math
 import operator
 import re
@@ -10,6 +12,8 @@ from pathlib import Path
 GLOBAL_NODES = {"0", "gnd"}
 PREFIX = "cw_"
 MAX_FARADS = 1e-9
+GROUND = "gnd"
+ESTIMATE_FIELDS = ["net_a", "net_b", "estimate_ff"]
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
@@ -43,6 +47,23 @@ class Variable:
     nodes: tuple
     farads: float
     where: str
+    applied: bool = False
+
+    @property
+    def femtofarads(self):
+        return self.farads * 1e15
+
+
+@dataclass
+class Estimate:
+    key: str
+    nets: tuple
+    farads: float
+    where: str
+
+    @property
+    def coupling(self):
+        return self.nets[1] != GROUND
 
     @property
     def femtofarads(self):
@@ -140,13 +161,25 @@ def unquote(word):
 class Deck:
     # Subcircuits from a .lib section are the PDK's devices: only their names are read, and the
     # flattener never enters them. An inner net of xtp.xs is ngspice's node xtp.xs.NET.
-    def __init__(self, path, search=()):
+    def __init__(self, path, search=(), title=True, more=()):
         self.search = [Path(folder) for folder in search]
         self.subcircuits = {}
         self.top = []
         self.params = {}
         self.globals = set(GLOBAL_NODES)
-        self._read(Path(path), title=True, seen=())
+        self._aliases = {}
+        self._estimates, self._cell = [], None
+        self._read(Path(path), title=title, seen=())
+        for extra in more:
+            self._read(Path(extra), title=False, seen=())
+
+    @classmethod
+    def of_cells(cls, paths):
+        """The subcircuits of schematic files, none of them a deck with a title."""
+        paths = [Path(path) for path in paths]
+        if not paths:
+            raise NetlistError("no schematic files")
+        return cls(paths[0], title=False, more=paths[1:])
 
     def _read(self, path, title, seen):
         if path in seen:
@@ -221,8 +254,10 @@ class Deck:
                 ports.append(word.lower())
         return Subcircuit(words[1].lower(), ports, params, where)
 
-    def variables(self):
-        """Every cw_ capacitor of every instance, in netlist order."""
+    def variables(self, estimates=(), cell=None):
+        """Every cw_ capacitor of every instance and, for each instance of cell, every row of the
+        estimates table, in netlist order."""
+        self._estimates, self._cell = list(estimates), cell
         found = []
         self._expand(self.top, [], {}, dict(self.params), found, depth=0)
         names = [variable.name for variable in found]
@@ -290,7 +325,48 @@ class Deck:
             inner_params[key] = self._value(text, inner_params)
 
         inner_ports = {port: self._node(net, path, ports) for port, net in zip(subcircuit.ports, nets)}
+        if self._estimates and model == self._cell:
+            found += self._estimated(subcircuit, [*path, words[0]], inner_ports)
         self._expand(subcircuit.body, [*path, words[0]], inner_ports, inner_params, found, depth + 1)
+
+    def _estimated(self, subcircuit, path, ports):
+        names = self.aliases(subcircuit.name)
+        found = []
+        for estimate in self._estimates:
+            nodes = []
+            for net in estimate.nets:
+                canonical = canonical_net(names, net, subcircuit.name, estimate.where)
+                nodes.append(ports[canonical] if canonical in ports else ".".join([*path, canonical]))
+            found.append(Variable(".".join([*path, estimate.key]), tuple(nodes), estimate.farads, estimate.where,
+                                  applied=True))
+        return found
+
+    def aliases(self, cell):
+        """{hierarchical name: canonical name} of every net of a cell, where the canonical name is the
+        one a net has at its highest level (xtp.xs.in is in, xtp.xr.in is xtp.inr)."""
+        if cell in self._aliases:
+            return self._aliases[cell]
+        subcircuit = self.subcircuits.get(cell)
+        if subcircuit is None or subcircuit.library:
+            raise NetlistError(f"no schematic of {cell}")
+        names = {port: port for port in subcircuit.ports}
+        self._alias(subcircuit, [], {port: port for port in subcircuit.ports}, names, depth=0)
+        self._aliases[cell] = names
+        return names
+
+    def _alias(self, subcircuit, path, ports, names, depth):
+        if depth > 50:
+            raise NetlistError(f"subcircuits nest deeper than 50 levels at {'.'.join(path)}")
+        for line in subcircuit.body:
+            nets = element_nets(line.words)
+            for net in nets:
+                names.setdefault(".".join([*path, net]), ports.get(net, ".".join([*path, net])))
+            inner = self.subcircuits.get(line.words[-1]) if line.words[0].startswith("x") else None
+            positional = [word for word in line.words[1:] if "=" not in word and word != "params:"]
+            if inner is None or inner.library or len(positional) - 1 != len(inner.ports):
+                continue
+            inner_ports = {port: ports.get(net, ".".join([*path, net])) for port, net in zip(inner.ports, nets)}
+            self._alias(inner, [*path, line.words[0]], inner_ports, names, depth + 1)
 
     @staticmethod
     def _value(text, params):
@@ -299,6 +375,80 @@ class Deck:
         except ValueError:
             # Parameters that no wire load uses may hold expressions this reader does not know.
             return math.nan
+
+
+def element_nets(words):
+    """The nets of an element card, by its first letter; an instance's are all but its model."""
+    kind = words[0][:1]
+    if kind == "x":
+        positional = [word for word in words[1:] if "=" not in word and word != "params:"]
+        return positional[:-1]
+    count = {"m": 4, "q": 3, "e": 4, "g": 4}.get(kind, 2)
+    return [word for word in words[1:1 + count] if "=" not in word]
+
+
+def canonical_net(names, net, cell, where):
+    """A net of the estimates table, which must carry the name it has at its highest level."""
+    canonical = names.get(net)
+    if canonical is None:
+        raise NetlistError(f"{where}: net {net} is not in the schematic of {cell}")
+    if canonical != net:
+        raise NetlistError(f"{where}: net {net} of {cell} is {canonical} at its highest level; name it so")
+    return canonical
+
+
+def one_per_net(found):
+    """Each net, and each pair of nets, carries at most one variable."""
+    seen = {}
+    for variable in found:
+        key = frozenset(variable.nodes)
+        if key in seen:
+            other = [node for node in variable.nodes if node != "0"]
+            what = f"net {other[0]}" if len(other) == 1 else f"pair {'/'.join(other)}"
+            raise NetlistError(f"two variables on {what}: {seen[key].name} ({seen[key].where}) and "
+                               f"{variable.name} ({variable.where}); merge them into one")
+        seen[key] = variable
+
+
+# Estimates table
+
+def read_estimates(path):
+    """Rows of the estimates table, checked for one variable per net or net pair."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error.strerror}") from None
+    numbered = [(number, line) for number, line in enumerate(lines, start=1)
+                if line.strip() and not line.lstrip().startswith("#")]
+    if not numbered or [word.strip() for word in numbered[0][1].split(",")] != ESTIMATE_FIELDS:
+        raise NetlistError(f"{path}: the first row must read {','.join(ESTIMATE_FIELDS)}")
+
+    found, seen = [], {}
+    for number, line in numbered[1:]:
+        where = f"{path}:{number}"
+        fields = [word.strip().lower() for word in next(csv.reader([line]))]
+        if len(fields) != 3 or not all(fields):
+            raise NetlistError(f"{where}: a row reads net_a,net_b,estimate_ff, got {line.strip()!r}")
+        net_a, net_b, text = fields
+        try:
+            farads = float(text) * 1e-15
+        except ValueError:
+            raise NetlistError(f"{where}: bad estimate {text!r}") from None
+        if not math.isfinite(farads) or farads <= 0:
+            raise NetlistError(f"{where}: the estimate must be a number of fF above zero, got {text!r}")
+        if net_a == GROUND or net_a == net_b:
+            raise NetlistError(f"{where}: {net_a},{net_b} is no net to ground and no pair of two nets")
+        key = net_a if net_b == GROUND else f"{net_a}__{net_b}"
+        pair = frozenset((net_a, net_b))
+        if pair in seen:
+            raise NetlistError(f"{where}: a second variable on {' and '.join(sorted(pair - {GROUND}))} "
+                               f"(first at line {seen[pair]}); merge the estimates into one")
+        seen[pair] = number
+        found.append(Estimate(key, (net_a, net_b), farads, where))
+    if not found:
+        raise NetlistError(f"{path} holds no estimate")
+    return found
 
 
 def locate(including, name, search=()):
@@ -348,5 +498,5 @@ def included_subcircuits(path, where):
     return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)]
 
 
-def variables(path, search=()):
-    return Deck(path, search).variables()
+def variables(path, search=(), estimates=(), cell=None):
+    return Deck(path, search).variables(estimates, cell)

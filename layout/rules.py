@@ -28,9 +28,8 @@ METALS = {
 }
 
 LU_B_UM = 20.0
-
-# Distances are resolved to 2 nm, which also bounds the error of the polygonal disk.
 DISTANCE_TOLERANCE_UM = 0.002
+COARSE_UM = 0.5
 
 MAX_LISTED = 20
 
@@ -80,8 +79,7 @@ class Design:
         else:
             tops = self.layout.top_cells()
             if len(tops) != 1:
-                names = ", ".join(cell.name for cell in tops) or "none"
-                raise RulesError(f"{path} has {len(tops)} top cells ({names}), pick one with --top")
+                raise RulesError(f"{path} has {len(tops)} top cells, pick one with --top")
             self.top = tops[0]
 
         self.dbu = self.layout.dbu
@@ -119,43 +117,72 @@ def well_regions(design):
     return nplus.merged(), ties.merged()
 
 
-def disk(design, radius_um):
-    # Vertices lie on the circle, so the polygon sits inside the true disk and
-    # any error makes the distance read slightly larger, never smaller.
-    sides = 8
-    if radius_um > DISTANCE_TOLERANCE_UM:
-        sides = max(sides, math.ceil(math.pi / math.acos(1.0 - DISTANCE_TOLERANCE_UM / radius_um)))
-    radius = radius_um / design.dbu
-    points = [
-        db.Point(round(radius * math.cos(2 * math.pi * k / sides)), round(radius * math.sin(2 * math.pi * k / sides)))
-        for k in range(sides)
-    ]
-    return db.Polygon(points)
+def arc_point(center, radius, angle):
+    return db.Point(round(center.x + radius * math.cos(angle)), round(center.y + radius * math.sin(angle)))
 
 
-def reach(design, ties, radius_um):
+def corner_segments(ties, radius, step):
+    for polygon in ties.each():
+        for contour in range(polygon.holes() + 1):
+            edges = list(polygon.each_edge(contour))
+            for before, after in zip(edges[-1:] + edges[:-1], edges):
+                # Edges run with the inside on their right, so convex corners turn right.
+                turn = before.dx() * after.dy() - before.dy() * after.dx()
+                if turn >= 0:
+                    continue
+                sweep = math.atan2(turn, before.dx() * after.dx() + before.dy() * after.dy())
+                count = math.ceil(-sweep / step)
+                if count < 2:
+                    continue
+                start = math.atan2(before.dx(), -before.dy())
+                yield db.Polygon([arc_point(after.p1, radius, start + sweep * k / count) for k in range(count + 1)])
+
+
+def reach(design, ties, radius_um, tolerance_um):
+    # Sizing with cut corners gives the ties and the bands beside their edges.
+    # We add the circular segment beyond each cut as a fan of chords that stay
+    # within the tolerance inside the arc, so a distance can only read larger.
     if radius_um <= 0:
         return ties
-    return ties.minkowski_sum(disk(design, radius_um)).merged()
+    radius = radius_um / design.dbu
+    step = math.pi / 4
+    if radius_um > tolerance_um:
+        step = min(step, 2 * math.acos(1.0 - tolerance_um / radius_um))
+
+    area = ties.sized(round(radius), round(radius), 0)
+    for segment in corner_segments(ties, radius, step):
+        area.insert(segment)
+    return area.merged()
 
 
-def covered(design, shapes, ties, radius_um):
-    return (shapes - reach(design, ties, radius_um)).is_empty()
+def covered(design, shapes, ties, radius_um, tolerance_um):
+    return (shapes - reach(design, ties, radius_um, tolerance_um)).is_empty()
+
+
+def bisect(design, shapes, ties, lower, upper, tolerance_um, width_um):
+    # A miss only proves the distance exceeds the radius less the arc tolerance.
+    while upper - lower > width_um:
+        middle = 0.5 * (lower + upper)
+        if covered(design, shapes, ties, middle, tolerance_um):
+            upper = middle
+        else:
+            lower = max(lower, middle - tolerance_um)
+    return lower, upper
 
 
 def worst_distance(design, shapes, ties):
     lower = 0.0
     upper = LU_B_UM
-    while not covered(design, shapes, ties, upper):
-        lower = upper
+    while not covered(design, shapes, ties, upper, COARSE_UM):
+        lower = upper - COARSE_UM
         upper *= 2
+    lower, upper = bisect(design, shapes, ties, lower, upper, COARSE_UM, 4 * COARSE_UM)
 
-    while upper - lower > DISTANCE_TOLERANCE_UM:
-        middle = 0.5 * (lower + upper)
-        if covered(design, shapes, ties, middle):
-            upper = middle
-        else:
-            lower = middle
+    # Fine arcs are slow on a full layout, so we finish on the N+ beyond the
+    # lower bound and the ties that can be nearest to it.
+    far = shapes - reach(design, ties, lower, COARSE_UM)
+    near = ties.interacting(far.sized(design.to_dbu(upper) + 1))
+    lower, upper = bisect(design, far, near, lower, upper, DISTANCE_TOLERANCE_UM / 4, DISTANCE_TOLERANCE_UM)
     return upper
 
 
@@ -169,12 +196,22 @@ def check_latchup(design, nplus, ties):
         print(f"LU.b: no substrate tie for {nplus.count()} N+ shapes outside NWell")
         return nplus.count()
 
-    print(f"lu_b_worst_um = {worst_distance(design, nplus, ties):.3f}")
+    worst = worst_distance(design, nplus, ties)
+    print(f"lu_b_worst_um = {worst:.3f}")
+    limit = LU_B_UM + DISTANCE_TOLERANCE_UM
+    if worst <= limit:
+        return 0
 
-    uncovered = nplus - reach(design, ties, LU_B_UM)
-    violators = list(nplus.interacting(uncovered).each())
-    for polygon in violators[:MAX_LISTED]:
-        distance = worst_distance(design, db.Region(polygon), ties)
+    violators = []
+    margin = design.to_dbu(worst) + 1
+    candidates = nplus.interacting(nplus - reach(design, ties, LU_B_UM, COARSE_UM))
+    for polygon in candidates.each():
+        shape = db.Region(polygon)
+        distance = worst_distance(design, shape, ties.interacting(shape.sized(margin)))
+        if distance > limit:
+            violators.append((polygon, distance))
+
+    for polygon, distance in violators[:MAX_LISTED]:
         print(f"LU.b: N+ at {format_point(design, polygon.bbox())} um is {distance:.3f} um from a tie")
     if len(violators) > MAX_LISTED:
         print(f"LU.b: {len(violators) - MAX_LISTED} more")
@@ -198,16 +235,20 @@ def check_spacing(design, rule, metal):
         metrics=db.Metrics.Euclidian,
         min_projection=design.to_dbu(rule.run) + 1,
     )
-    distances = sorted((pair.distance() * design.dbu, pair) for pair in pairs.each())
-    if not distances:
+
+    # Two wide lines see each other twice, once from each side.
+    gaps = {}
+    for pair in pairs.each():
+        gaps[pair.bbox()] = pair.distance()
+    if not gaps:
         print(f"{rule.label}_worst_um = none")
         return 0
-    print(f"{rule.label}_worst_um = {distances[0][0]:.3f}")
+    print(f"{rule.label}_worst_um = {min(gaps.values()) * design.dbu:.3f}")
 
     limit = design.to_dbu(rule.space)
-    violations = [(distance, pair) for distance, pair in distances if pair.distance() < limit]
-    for distance, pair in violations[:MAX_LISTED]:
-        print(f"{rule.name}: space {distance:.3f} um < {rule.space} um at {format_point(design, pair.bbox())} um")
+    violations = sorted((distance, box) for box, distance in gaps.items() if distance < limit)
+    for distance, box in violations[:MAX_LISTED]:
+        print(f"{rule.name}: space {distance * design.dbu:.3f} um < {rule.space} um at {format_point(design, box)} um")
     if len(violations) > MAX_LISTED:
         print(f"{rule.name}: {len(violations) - MAX_LISTED} more")
     return len(violations)

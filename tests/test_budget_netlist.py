@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from budget.netlist import NetlistError, evaluate, variables
+from budget.netlist import Deck, NetlistError, evaluate, read_estimates, variables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -80,3 +80,27 @@ def test_sens_exits_non_zero_on_a_broken_netlist(tmp_path, deck):
     lines = done.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("budget.sens:")
     assert not (tmp_path / "sens.csv").exists()
+
+
+def test_nets_of_a_cell_by_their_highest_name():
+    names = Deck.of_cells([CASES / "budget_cells.sp"]).aliases("core")
+    assert names["xa.out"] == "outs" and names["xb.in"] == "outs"
+    assert names["xa.e"] == "xa.e" and names["xb.e"] == "xb.e"
+    assert names["xa.gnd"] == "gnd" and names["vbt"] == "vbt"
+    assert set(names.values()) == {"in", "outs", "outp", "vcc", "vbt", "gnd", "xa.e", "xb.e"}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("net_a,net_b,estimate_ff\nin,gnd,8,1\n", "a row reads net_a,net_b,estimate_ff"),
+    ("net_a,net_b,estimate_ff\nin,gnd,8f\n", "bad estimate '8f'"),
+    ("net_a,net_b,estimate_ff\nin,gnd,-2\n", "above zero"),
+    ("net_a,net_b,estimate_ff\nin,in,2\n", "no pair of two nets"),
+    ("net,estimate\nin,2\n", "the first row must read"),
+    ("net_a,net_b,estimate_ff\n", "holds no estimate"),
+])
+def test_bad_estimates_tables(tmp_path, text, words):
+    table = tmp_path / "estimates.csv"
+    table.write_text(text)
+    with pytest.raises(NetlistError) as raised:
+        read_estimates(table)
+    assert words in str(raised.value)

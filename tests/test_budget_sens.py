@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from budget.netlist import variables
+from budget.netlist import NetlistError, one_per_net, read_estimates, variables
 from budget.sens import SensError, fit, load_limits, measure_corner, perturbed, sensitivity_corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -150,3 +150,52 @@ def test_inner_net_two_levels_down(tmp_path):
         return 1 / (2 * math.pi * 1e3 * (110 + extra) * FEMTO) / 1e9
 
     assert slope(found["x1_x2_cw_n"]) == pytest.approx(secants(single_pole, 10.0)[0], rel=0.01)
+
+
+def test_estimates_go_on_the_core_in_the_baseline_and_each_run(tmp_path):
+    estimates = read_estimates(CASES / "budget_ladder_estimates.csv")
+    rows = measure_corner(CASES / "budget_core_ladder.sp", "tt", tmp_path, jobs=2, estimates=estimates)
+    found = {row["variable"]: row for row in rows}
+    assert list(found) == ["xcore.mid", "xcore.out"]
+    assert (found["xcore.mid"]["node_a"], found["xcore.mid"]["node_b"]) == ("xcore.mid", "0")
+    assert (found["xcore.out"]["node_a"], found["xcore.out"]["node_b"]) == ("out", "0")
+
+    # The same ladder as ladder.sp once the estimates are applied, so the same closed form holds
+    node = 110 * FEMTO
+    assert float(found["xcore.mid"]["bw0_ghz"]) == pytest.approx(ladder_ghz(node, node), rel=1e-3)
+    first = secants(lambda extra: ladder_ghz(node + extra * FEMTO, node), 10.0)[0]
+    last = secants(lambda extra: ladder_ghz(node, node + extra * FEMTO), 10.0)[0]
+    assert slope(found["xcore.mid"]) == pytest.approx(first, rel=0.01)
+    assert slope(found["xcore.out"]) == pytest.approx(last, rel=0.01)
+    baseline = (tmp_path / "base" / "run.sp").read_text().split("\n")
+    assert baseline[1:3] == ["cestimate1 xcore.mid 0 1.000000000e-14", "cestimate2 out 0 1.000000000e-14"]
+    perturbed_run = (tmp_path / "xcore.out_2x" / "run.sp").read_text().split("\n")
+    assert perturbed_run[1:4] == [*baseline[1:3], "cbudget_added out 0 2.000000000e-14"]
+
+
+def test_two_variables_on_one_net_stop_make_sens(tmp_path):
+    estimates = read_estimates(CASES / "budget_ladder_estimates.csv")
+    with pytest.raises(SensError) as raised:
+        measure_corner(CASES / "budget_core_doubled.sp", "tt", tmp_path, jobs=2, estimates=estimates)
+    assert "two variables on net out: xcore.out" in str(raised.value) and "cw_out" in str(raised.value)
+    assert not (tmp_path / "base").exists()
+
+
+def test_two_wire_loads_on_one_net_of_a_schematic():
+    with pytest.raises(NetlistError) as raised:
+        one_per_net(variables(CASES / "tia_top.sp"))
+    assert "two variables on net outs: xtp_xs_cw_out" in str(raised.value)
+
+
+def test_estimates_need_an_instance_of_the_core(tmp_path):
+    estimates = read_estimates(CASES / "budget_ladder_estimates.csv")
+    with pytest.raises(SensError) as raised:
+        measure_corner(CASES / "budget_no_core.sp", "tt", tmp_path, jobs=2, estimates=estimates)
+    assert "no instance of core" in str(raised.value)
+
+
+def test_estimates_name_each_net_at_its_highest_level(tmp_path):
+    estimates = read_estimates(CASES / "budget_ladder_alias.csv")
+    with pytest.raises(SensError) as raised:
+        measure_corner(CASES / "budget_core_ladder.sp", "tt", tmp_path, jobs=2, estimates=estimates)
+    assert "net xa.out of core is mid at its highest level" in str(raised.value)

@@ -1,0 +1,12 @@
+* two amplifier stages as a small core, for the budget-check tests
+.subckt amp in out vcc gnd
+xq out in e gnd npn
+xre e gnd gnd res r=20
+xrl vcc out gnd res r=400
+.ends amp
+
+.subckt core in outs outp vcc vbt gnd
+xa in outs vcc gnd amp
+xb outs outp vcc gnd amp
+xm outp vbt gnd gnd nmos
+.ends core

@@ -1,0 +1,2 @@
+* top wiring of the budget-check tests
+xcore in outs outp vcc vbt 0 core
