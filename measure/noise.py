@@ -8,21 +8,23 @@ from pathlib import Path
 
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# instance path prefix -> share name, first match wins
+# instance path prefix -> share name, first match wins. The extracted core's devices are
+# renumbered, so after extraction the core is one share.
 GROUPS = [
-    ("xtp.xs.xrf", "rf"),
-    ("xtp.xr.xrf", "rf"),
-    ("xtp.xs.xms", "sinks"),
-    ("xtp.xr.xms", "sinks"),
-    ("xtp.xs.xrs", "sinks"),
-    ("xtp.xr.xrs", "sinks"),
-    ("xtp.xs.xmt", "steered"),
-    ("xtp.xr.xmt", "steered"),
-    ("xtp.xmtail", "steered"),
-    ("xtp.xs.xq1", "q1"),
-    ("xtp.xr.xq1", "q1"),
-    ("xtp.", "tia_other"),
-    ("xpa.", "postamp"),
+    ("xcore.xtp.xs.xrf", "rf"),
+    ("xcore.xtp.xr.xrf", "rf"),
+    ("xcore.xtp.xs.xms", "sinks"),
+    ("xcore.xtp.xr.xms", "sinks"),
+    ("xcore.xtp.xs.xrs", "sinks"),
+    ("xcore.xtp.xr.xrs", "sinks"),
+    ("xcore.xtp.xs.xmt", "steered"),
+    ("xcore.xtp.xr.xmt", "steered"),
+    ("xcore.xtp.xmtail", "steered"),
+    ("xcore.xtp.xs.xq1", "q1"),
+    ("xcore.xtp.xr.xq1", "q1"),
+    ("xcore.xtp.", "tia_other"),
+    ("xcore.xpa.", "postamp"),
+    ("xcore.", "core"),
     ("xol.", "ocl"),
     ("xbias.", "bias"),
     ("rpd", "photodiode"),
