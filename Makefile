@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rxfe.toml
 GDS := build/layout/core.gds
 
-.PHONY: deps sim check test layout rules signoff pending stimulus sens budget budget-check picture clean
+.PHONY: deps sim check test layout rules signoff pending stimulus sens budget budget-check picture crossings opramp clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,10 +19,9 @@ check: deps layout rules test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-layout: $(GDS)
-
-$(GDS): layout/core.py
-	$(PYTHON) layout/core.py $@
+# always rebuilt: it takes a second, and a planted fault patches the script in a copy
+layout:
+	$(PYTHON) layout/core.py $(GDS)
 
 rules: layout
 	$(PYTHON) -m layout.rules $(GDS)
@@ -47,6 +46,14 @@ budget: deps
 budget-check: deps layout
 	signoff extract signoff/core.toml core
 	$(PYTHON) -m budget.check --netlist build/extracted/core.spice
+
+# records outside CI: the crossings of the ranges, and the operating point against a power-up
+crossings: deps layout
+	signoff run records/crossings.toml
+	$(PYTHON) records/crossings_table.py build/signoff/crossings
+
+opramp: deps
+	signoff run records/opramp.toml
 
 picture: layout
 	$(PYTHON) layout/picture.py $(GDS) doc/core_layout.png

@@ -82,3 +82,47 @@ Emitter resistor over its current density
 
 The TIA's emitter resistor (rsil, w=4u) carried 3.7 mA and the kit model warned that its
 current density passed jmax. It is now w=10u l=1u (about 1.6 ohm).
+
+NaN in the HBT thermal nodes at every operating point
+-----------------------------------------------------
+
+Every operating point, at every bench and corner, printed "The temperature limiting
+function received NaN" and then converged only through dynamic gmin stepping.
+
+The NaN comes from ngspice's first, plain Newton attempt, not from the solution. With ideal
+bias and steering voltages the core converges in plain Newton with no message, even with
+its tails or its steered pair turned off. The ptat and the ocl each need gmin stepping on
+their own, but print nothing, because the PTAT core's HBTs have ``selft=0`` and the ocl has
+no HBT. With either block driving the core, the first Newton solution is NaN on every node
+(seen with ``itl1=1`` and both steppings turned off), and the self-heating limiter of the
+signal-path HBTs is the first code that checks for it. Any one of the self-heating HBTs is
+enough to print the message. With ``selft=0`` on all of them, as a trial only, the message
+went and the gmin stepping stayed. Dynamic gmin stepping clears every node voltage and
+device state before it starts, so the NaN cannot reach the solution.
+
+In a trial at tt, nodesets on every node removed both the message and the stepping, but
+subsets did not behave alike (the core's nodes alone worked, the core's and the ptat's
+together did not). So we keep the stepping, and check its answer against a power-up
+instead. ``records/opramp.sp`` takes the whole receiver with 10 uA of photocurrent, solves
+the operating point, then ramps the supply from 0 V to vdd in 10 us and holds it to 60 us.
+The transient's own operating point takes the ramp's value at time 0, so the ramp starts
+from a dead circuit without ``uic``. It compares the end of the ramp with the operating
+point on the collector, base and emitter of every HBT, and on the thermal node of every
+self-heating one. From ``make opramp`` (``signoff run records/opramp.toml``), on the
+schematics of core, ocl and ptat without wire-load estimates:
+
+=======  ===============================  ==========================  ===================
+Corner   Largest difference on an HBT     Drift over the last 10 us   Largest difference
+         terminal (uV)                    of the hold (uV)            in self-heating (mK)
+=======  ===============================  ==========================  ===================
+tt       0.023                            0.0023                      0.025
+ss_cold  0.045                            0.16                        0.024
+ss_hot   0.019                            0.0041                      0.022
+ff_cold  0.025                            0.0024                      0.031
+ff_hot   0.024                            0.0026                      0.026
+=======  ===============================  ==========================  ===================
+
+The operating point is the state that a power-up from rest settles in, to 0.05 uV on every
+HBT terminal and 0.03 mK on every thermal node, at all five corners. The signal-path HBTs
+keep their self-heating (10.5 K in the TIAs and 5.1 to 7.0 K in the post-amplifier at
+ss_cold). The configuration holds the three figures to 10 uV, 10 uV and 1 mK.

@@ -139,6 +139,7 @@ T_OUTP, T_OUTN = 52.0, 53.0
 T_LOADTOP = 58.5
 X_LEFT, X_RIGHT = 1.0, 128.0
 X_OUTS_DROP, X_OUTR_DROP = 64.5, 65.5
+X_INR_DROP = 49.0
 
 
 def hbt(core, center, y):
@@ -241,7 +242,7 @@ def tia_array(core):
     # column links
     s0, r1, r2, s3 = TIA_COLUMNS
     core.hwire("m3", X_LEFT, s3 - 1.6, T_IN, 0.4)
-    core.hwire("m3", r1 - 1.6, 63.0, T_INR, 0.4)
+    core.hwire("m3", r1 - 1.6, X_INR_DROP, T_INR, 0.4)
     core.hwire("m3", s0 - 3.0, s3 - 3.0, T_MIDS, 0.4)
     core.hwire("m3", r1 - 3.0, r2 - 3.0, T_MIDR, 0.4)
     core.hwire("m3", X_LEFT, s3 + 2.09, T_VSTEERP, 0.4)
@@ -272,18 +273,53 @@ def tia_tail(core):
 
 
 def replica_cap(core):
-    """150 fF from the replica's input to ground: 10 x 10 um of MIM."""
-    x, y = 50.0, 59.5
+    """150 fF from the replica's input to ground: 10 x 10 um of MIM above the tail."""
+    x, y = 52.0, 76.0
     core.mim(x, y, 10.0)
-    core.top_plate(x + 5.0, y + 5.0, 63.0, y + 5.0)
-    core.vwire("m4", 63.0, y + 5.0, T_INR)
-    core.via("m3", "m4", 63.0, T_INR)
+    core.top_plate(x + 5.0, y + 5.0, X_INR_DROP, y + 5.0)
+    core.vwire("m4", X_INR_DROP, y + 5.0, T_INR)
+    core.via("m3", "m4", X_INR_DROP, T_INR)
     # bottom plate tab to the ground trunk
-    core.box("m5", x - 0.6, T_GND + 1.4, x + 10.6, y)
-    for gx in (x + 1.0, x + 5.0, x + 9.0):
-        core.via("m4", "m5", gx, T_GND + 2.0)
-        core.vwire("m4", gx, T_GND + 2.0, T_GND)
+    core.box("m5", x - 0.6, y - 2.0, x + 10.6, y)
+    for gx in (x + 3.0, x + 7.0, x + 10.0):
+        core.via("m4", "m5", gx, y - 1.4)
+        core.vwire("m4", gx, y - 1.4, T_GND)
         core.via("m3", "m4", gx, T_GND)
+    return x + 3.0
+
+
+def dummy(core, pcell, params, x, y, width, length, head):
+    """A resistor with both heads strapped on Metal1 beside its body: the array's edge."""
+    core.device(pcell, params, x, y)
+    low, high = y - head, y + length + head
+    core.box("m1", x + 0.02, low - 0.15, x + width + 0.8, low + 0.15)
+    core.box("m1", x + 0.02, high - 0.15, x + width + 0.8, high + 0.15)
+    core.box("m1", x + width + 0.5, low - 0.15, x + width + 0.8, high + 0.15)
+    return low, high
+
+
+def dummies(core, ground_drop):
+    """Resistor dummies one column pitch outside the TIA array and the loads."""
+    pitch = TIA_COLUMNS[1] - TIA_COLUMNS[0]
+    for x in (TIA_COLUMNS[0] - pitch, TIA_COLUMNS[-1] + pitch):
+        # sink degeneration, heads on the ground row
+        dummy(core, "rppd", {"w": "5u", "l": "38u"}, x - 4.5, Y_RS, 5.0, 38.0, 0.28)
+        core.box("m1", x - 2.3, 0.0, x - 1.7, Y_RS - 0.2)
+        # feedback and collector resistors, heads onto a short ground line
+        low, _ = dummy(core, "rsil", {"w": "1u", "l": "27.5u"}, x - 3.5, Y_RF, 1.0, 27.5, 0.2)
+        dummy(core, "rppd", {"w": "2u", "l": "4.5u"}, x + 1.0, Y_RF, 2.0, 4.5, 0.28)
+        core.via("m1", "m3", x - 3.0, low)
+        core.via("m1", "m3", x + 2.0, Y_RF - 0.28)
+        far = X_LEFT + 1.5 if x < TIA_COLUMNS[0] else ground_drop
+        core.hwire("m3", x - 3.0, far, low, 0.4)
+        core.via("m3", "m4", far, low)
+    core.vwire("m4", X_LEFT + 1.5, T_GND, Y_RF - 0.2, 1.0)
+
+    pitch = PAIR_COLUMNS[1] - PAIR_COLUMNS[0]
+    for x in (PAIR_COLUMNS[0] - pitch, PAIR_COLUMNS[-1] + pitch):
+        _, high = dummy(core, "rppd", {"w": "2u", "l": "1.5u"}, x + 0.3, Y_LOAD, 2.0, 1.5, 0.28)
+        core.via("m1", "m3", x + 1.3, high)
+        core.vwire("m3", x + 1.3, high, T_LOADTOP)
 
 
 def postamp(core, vbt_tia):
@@ -365,7 +401,7 @@ def postamp(core, vbt_tia):
         core.via("m3", "m4", x, y)
     core.hwire("m3", PAIR_COLUMNS[0] + 1.3, X_RIGHT, T_OUTP, 0.4)
     core.hwire("m3", PAIR_COLUMNS[1] + 1.3, X_RIGHT, T_OUTN, 0.4)
-    core.hwire("m3", PAIR_COLUMNS[0] + 1.3, 114.0, T_LOADTOP, 0.6)
+    core.hwire("m3", PAIR_COLUMNS[0] - 9.7, PAIR_COLUMNS[-1] + 12.3, T_LOADTOP, 0.6)
 
     # common-mode drop: 48 ohm of rsil, then the diode
     core.device("rsil", {"w": "4u", "l": "26u"}, 112.0, 60.0)
@@ -387,8 +423,8 @@ def postamp(core, vbt_tia):
 
 
 def supplies(core):
-    core.ptap(X_LEFT + 1.0, 0.0, 125.0)
-    core.hwire("m1", X_LEFT + 1.0, 125.0, 0.0, 0.6)
+    core.ptap(-9.0, 0.0, 125.0)
+    core.hwire("m1", -9.0, 125.0, 0.0, 0.6)
     core.hwire("m3", X_LEFT + 1.0, 125.0, 0.0, 2.0)
     for x in range(4, 125, 10):
         core.via("m1", "m3", x, 0.0)
@@ -409,7 +445,8 @@ def build(path):
     supplies(core)
     tia_array(core)
     vbt = tia_tail(core)
-    replica_cap(core)
+    ground_drop = replica_cap(core)
+    dummies(core, ground_drop)
     postamp(core, vbt)
 
     # ports, on the metal that carries them
