@@ -241,4 +241,5 @@ def test_the_estimates_table_of_the_core():
     assert estimates["outs"].femtofarads == pytest.approx(16.0)
     assert estimates["outr"].femtofarads == pytest.approx(16.0)
     assert estimates["in__outs"].nets == ("in", "outs")
-    assert len(estimates) == 12
+    assert estimates["in__xtp.xs.sa"].femtofarads == pytest.approx(1.0)
+    assert len(estimates) == 19
