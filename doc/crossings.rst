@@ -33,34 +33,41 @@ configuration, plus the project's bound of 1 MHz on the loop's low corner.
 Results
 -------
 
-Every row passes at every crossing. The figures come from the schematics of ``core``
-(both TIAs and the post-amplifier, with their devices split in halves), ``ocl`` and
-``ptat``, without wire-load estimates, since those moved to the capacitance budget's table
-and the extracted core was not there yet. They were made by ``make crossings``, which runs
-``signoff run records/crossings.toml``. ``python3 records/crossings_table.py`` prints this
-table from that run's ``build/signoff/crossings``. The offset row gives mean - 3 sigma and
-mean + 3 sigma.
+Every row passes at every crossing. The figures come from the extracted ``core`` (both TIAs
+and the post-amplifier, drawn by ``layout/core.py``) with ``ocl`` and ``ptat`` as
+schematics. They were made by ``make crossings``, which runs
+``signoff run records/crossings.toml`` and then ``python3 records/crossings_table.py``,
+which prints this table from that run's ``build/signoff/crossings``. The offset row gives
+mean - 3 sigma and mean + 3 sigma. Transimpedance is printed as a stretch row that gates
+nothing.
 
-==============  ===========================  ====  ===============  =============  ===============  ===============  ===============  ==============  ======
-Row             Limit                        Unit  ss_cold_high     ff_hot_low     ff_wcs_cold      ff_wcs_hot       ss_bcs_cold      ss_bcs_hot      Status
-==============  ===========================  ====  ===============  =============  ===============  ===============  ===============  ==============  ======
-bw              at least 7                   GHz   13.62            14.06          15.94            12.9             14.17            11.51           pass
-tia_stability   at most 2                    dB    0.1223           0.101          0.1381           0.09486          0.1219           0.08286         pass
-ocl_stability   at most 1                    dB    0                0.2541         0.1963           0.2076           5e-05            0.1353          pass
-ocl_margin      at least 60                  deg   87.41            87.7           85.39            87.67            87.62            88.46           pass
-ocl_low_corner  at most 1                    MHz   0.1705           0.2482         0.2753           0.187            0.2048           0.1523          pass
-startup         at least 0.95, at most 1.05  -     1                1              1                1                1                1               pass
-vce             at most 1.5                  V     1.174            1.194          1.154            1.189            1.183            1.218           pass
-offset          at least -3, at most 3       mV    -0.745 / +0.697  -1.14 / +1.25  -0.735 / +0.691  -0.859 / +0.914  -0.744 / +0.689  -0.756 / +0.71  pass
-==============  ===========================  ====  ===============  =============  ===============  ===============  ===============  ==============  ======
+==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
+Row             Limit                        Unit   ss_cold_high     ff_hot_low      ff_wcs_cold     ff_wcs_hot       ss_bcs_cold     ss_bcs_hot       Status
+==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
+bw              at least 7                   GHz    12.92            13.19           15.01           11.84            13.69           10.92            pass
+tia_stability   at most 2                    dB     0.1387           0.1146          0.1558          0.108            0.137           0.09364          pass
+ocl_stability   at most 1                    dB     0                0.2532          0.1951          0.206            0               0.1344           pass
+ocl_margin      at least 60                  deg    87.41            87.7            85.39           87.67            87.62           88.46            pass
+ocl_low_corner  at most 1                    MHz    0.1705           0.2482          0.2754          0.1871           0.2049          0.1523           pass
+startup         at least 0.95, at most 1.05  -      1                1               1               1                1               1                pass
+vce             at most 1.5                  V      1.174            1.194           1.154           1.189            1.183           1.218            pass
+offset          at least -3, at most 3       mV     -0.624 / +0.812  -0.697 / +1.08  -0.61 / +0.794  -0.585 / +0.893  -0.62 / +0.804  -0.613 / +0.813  pass
+zt              at least 60                  dBohm  61.95            62.4            63.55           64.61            59.28           60.92            stretch, missed
+==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
 
-The lowest bandwidth is 11.51 GHz, with slow transistors and fast passives at 85 C. The
+The lowest bandwidth is 10.92 GHz, with slow transistors and fast passives at 85 C. The
 widest offset is at fast and hot on the low supply, where the offset loop's gain at 10 Hz
-is lowest (49.5 dB against 53 to 65 dB at the other crossings).
+is lowest.
+
+Transimpedance falls to 59.28 dBohm at ss_bcs_cold, where the bcs rsil makes RF small, and
+to 60.92 dBohm at ss_bcs_hot. The specification holds transimpedance at the typical corner
+alone (62.46 dBohm there), so no row fails, but a user who needs 60 dBohm over the whole
+range of the passives' spread should know that one crossing gives 0.7 dB less.
 
 The same ``ac`` and ``stab`` benches at 2.625 V on the four transistor-against-passive
 crossings, from ``signoff sim records/crossings.toml ac stab --corner
-ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot --at vdd=2.625``:
+ff_wcs_cold,ff_wcs_hot,ss_bcs_cold,ss_bcs_hot --at vdd=2.625``, on the core's schematic
+without wire-load estimates (an earlier run, before the core was drawn):
 
 ===================  ===========  ==========  ===========  ==========
 Figure               ff_wcs_cold  ff_wcs_hot  ss_bcs_cold  ss_bcs_hot
@@ -72,14 +79,9 @@ f_low_mhz            0.2996       0.1965      0.2305       0.1747
 ocl_pm_deg           85.10        87.39       87.40        88.22
 ===================  ===========  ==========  ===========  ==========
 
-Note that the ``ac`` bench's transimpedance at 100 MHz falls to 59.4 dBohm at ss_bcs_cold
-(59.3 dBohm at 2.375 V), where the bcs rsil makes RF small. The specification holds
-transimpedance at the typical corner alone, so no row judges it here.
-
 What was not run
 ----------------
 
 The ``noise``, ``prbs``, ``overload`` and ``power`` benches did not run at the crossings.
 They are not the shortest bench of any block, and their rows hold at the typical corner or
-at the five corners of the specification's configuration. No figure here comes from an
-extracted layout.
+at the five corners of the specification's configuration.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was checked for faults before any circuit existed, from the requirements and the
-plan alone, and once more later (rows S1 and S2). Each row below is a failing case that
-could be shown, with its severity, the fix (or why there is none) and the test or run that
-covers it now. "Later" marks a run that needs a part not built yet. Those parts are listed
-in ``signoff/pending``.
+plan alone, once more after the first cut (rows S1 and S2), and again when the signal path
+became one drawn cell (rows R17 to R21). Each row below is a failing case that could be
+shown, with its severity, the fix (or why there is none) and the test or run that covers it
+now. "Later" marks a run that needs a part not built yet. Those parts are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +50,7 @@ in ``signoff/pending``.
      - Coupling pairs (``cw_in__out``, ``cw_outp__outn``) are variables of their own, with
        sensitivities from a perturbed coupling capacitor.
      - Test of a coupling capacitor across an inverting gain against its Miller value.
-       budget-check, which must fail on a missing net, comes with the layout (later).
+       ``tests/test_budget_check.py``: a netlist without a budgeted net fails.
    * - R6
      - An untrimmed 3-sigma offset adds up to 12.7 ps of jitter while the nominal bench
        passes.
@@ -88,7 +89,10 @@ in ``signoff/pending``.
      - Probes behind the ``rxfe`` wrapper are not rewritten after extraction.
      - serious
      - ``cells/rxfe.sp`` holds instance lines that every bench includes at its top level.
-     - ``vce`` bench on the extracted tia_pair (later).
+     - ``vce`` and ``overload`` benches of ``signoff run signoff/rxfe.toml`` on the
+       extracted core at five corners. The halves' own nets (``ea``, ``eb``, ``sa``, ``sb``,
+       ``mid``) are labelled in the layout, since LVS cannot tell them apart and the
+       extraction would give them made-up names.
    * - R12
      - A checker that tries both signs passes a swapped output.
      - moderate
@@ -111,7 +115,9 @@ in ``signoff/pending``.
      - A prediction of no change passes ``budget_bw`` when the real loss is under 9 %.
      - moderate
      - The ``budget`` bench also prints the error of the predicted change.
-     - Later, with budget-check and the layout.
+     - Row ``budget_delta`` (at most 50 %) on ``budget.delta_err_pct``.
+       ``tests/test_budget_check.py``: a prediction of no change against a 9 % loss gives
+       60 % and fails.
    * - R16
      - The offset loop's sign is unstated, and a flipped sign latches the loop.
      - moderate
@@ -128,5 +134,44 @@ in ``signoff/pending``.
      - moderate
      - Their estimated loads (``cw_outs``, ``cw_outr``) stay in the top wiring, which is
        never extracted, and are budget variables like the others.
-     - budget-check on the extracted blocks (later). The estimates must then come from the
-       drawn placement.
+     - The wires are now inside the drawn core and extracted with it. Their estimates moved
+       to ``budget/estimates.csv`` (16 fF each on outs and outr), and ``make budget-check``
+       compares them with the extraction.
+   * - R17
+     - A planted fault in a drawn block's schematic or layout script never reaches the
+       extracted netlist, and a 10x small integrating capacitor passes every row.
+     - serious
+     - A fault in the core patches ``layout/core.py`` and rebuilds the GDS with
+       ``make layout``. A row of the project's own holds the offset loop's low corner. The
+       circuit fault that moves a model figure goes into ocl or ptat.
+     - ``faults`` check of ``signoff run signoff/core.toml``: the planted
+       ``layout_replica_steer_on_signal`` fails LVS. Row ``ocl_low_corner`` (at most 1 MHz)
+       at five corners. The circuit fault in ocl or ptat comes with the model (later).
+   * - R18
+     - Two budget variables on one extracted net, and extracted couplings with no variable.
+     - serious
+     - One variable per net or net pair in ``budget/estimates.csv``, enforced by
+       ``make sens``. budget-check lists every unbudgeted coupling between signal nets above
+       0.1 fF and fails on one that touches ``in``.
+     - ``tests/test_budget_check.py`` and ``tests/test_budget_sens.py``. The first
+       extraction showed seven couplings on ``in`` (sink sources, emitters, vtail, inr,
+       outr), which then got variables of their own.
+   * - R19
+     - A row of the core's own configuration that lists undrawn blocks can never pass.
+     - serious
+     - ``signoff/core.toml`` lists ``core`` alone. Its bench ``core_ac`` includes
+       ``cells/ocl.sp`` and ``cells/ptat.sp`` as plain subcircuits.
+     - ``signoff run signoff/core.toml``, row ``core_bw`` at tt, ss_hot and ff_cold.
+   * - R20
+     - The change error grows without bound as the real change nears zero.
+     - moderate
+     - Normalised by the budgeted loss, ``|dBW_pred - dBW_sim| / (0.15 BW0)``.
+     - ``tests/test_budget_check.py``: a small real change with a good prediction passes,
+       no change predicted against a large one fails.
+   * - R21
+     - A staleness check on file times is flaky on a clean clone.
+     - moderate
+     - ``budget/sens.csv`` records a digest of the comment-stripped schematics, the
+       estimates table and the corner names. budget-check recomputes it.
+     - ``tests/test_budget_check.py``: a changed value makes the table stale, a changed
+       comment does not.

@@ -126,3 +126,41 @@ The operating point is the state that a power-up from rest settles in, to 0.05 u
 HBT terminal and 0.03 mK on every thermal node, at all five corners. The signal-path HBTs
 keep their self-heating (10.5 K in the TIAs and 5.1 to 7.0 K in the post-amplifier at
 ss_cold). The configuration holds the three figures to 10 uV, 10 uV and 1 mK.
+
+Tail gates left open in the first layout
+----------------------------------------
+
+The first LVS of the drawn core found one of the post-amplifier's tail halves with a gate of
+its own. Each row of tails holds two devices side by side, and each had a Metal2 strap on its
+own gate bar, so only the left one reached ``vbt``. One Metal2 strap now runs along both gate
+bars of a row.
+
+Made-up names on the halves' own nets
+-------------------------------------
+
+After the devices were split in halves, the extracted core named the emitters of Q1
+``emitter``, ``emitter_`` and so on, and the sinks' sources and the feedback midpoints
+``net_16_5_57`` and the like. LVS matched them, but a bench that probes
+``xcore.xtp.xs.ea`` would have stopped. The two halves are alike in their connections, so
+the match cannot give them the schematic's names. These nets are now labelled in the layout
+(``xtp_xs_ea`` and so on), and the extracted netlist carries the names that the benches use.
+
+Couplings on the input with no budget variable
+----------------------------------------------
+
+The first ``make budget-check`` on the extraction failed on seven couplings of ``in``: to the
+sinks' sources (1.05 fF each, the drain strip between two source strips), to Q1's emitters
+(0.6 fF, the base bar beside the emitter strap), to ``vtail`` (0.72 fF), to ``inr`` and to
+``outr`` (0.2 fF, where wires cross). They belong to the devices' own drawing, so they were
+not moved. Each got a variable in ``budget/estimates.csv``, and ``make sens`` and
+``make budget`` were run again.
+
+Emitter nets of the post-amplifier over their bounds
+----------------------------------------------------
+
+budget-check reads 38.7 fF on ``xpa.ep`` and 42.2 fF on ``xpa.en`` against bounds of 12 and
+10.4 fF. The 4 fF estimates counted a short wire, while each emitter net also runs over
+300 um of tail width, along the tails' gate straps (11 fF to ``vbt``) and onto the
+degeneration capacitor's plates. This is not mended. The sensitivities of the two nets are
++0.0033 and -0.0018 GHz per fF at tt, so the excess moves bandwidth by about +0.05 GHz by
+the budget's own prediction, and the extracted bandwidth at ss_hot is 9.9 GHz.

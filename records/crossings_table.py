@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 LIMIT = re.compile(r"\((at (?:least|most) [^)]*)\)")
+STRETCH = re.compile(r"^stretch row (\S+), (met|missed)\b")
 
 
 def read_run(folder):
@@ -19,6 +20,12 @@ def read_run(folder):
         if not limit:
             raise ValueError(f"row {item['name']}: no limit in {item['text']!r}")
         rows[item["name"]] = {"limit": limit.group(1), "status": item["status"], "unit": "", "values": {}}
+    # stretch rows gate nothing and are reported as notes
+    for note in report["checks"]["spec"].get("notes", []):
+        stretch, limit = STRETCH.match(note), LIMIT.search(note)
+        if stretch and limit:
+            rows[stretch.group(1)] = {"limit": limit.group(1), "status": f"stretch, {stretch.group(2)}", "unit": "",
+                                      "values": {}}
 
     corners = []
     with open(folder / "spec" / "values.csv", newline="") as handle:
@@ -40,7 +47,7 @@ def cell(values):
     # a 3sigma row gives mean - 3 sigma and mean + 3 sigma
     if not values:
         return "none"
-    if len(values) == 1:
+    if len({f"{value:.4g}" for value in values}) == 1:
         return f"{values[0]:.4g}"
     return f"{min(values):+.3g} / {max(values):+.3g}"
 

@@ -19,6 +19,13 @@ def test_values_land_in_their_corner():
     assert rows["offset"]["limit"] == "at least -3, at most 3"
 
 
+def test_stretch_row_from_the_notes():
+    corners, rows = read_run(CASES / "crossings_stretch")
+    assert rows["zt"]["values"] == {"ff_hot_low": [61.5], "ss_bcs_hot": [59.3]}
+    assert rows["zt"]["limit"] == "at least 60"
+    assert rows["zt"]["status"] == "stretch, missed"
+
+
 def test_table_columns():
     lines = table(*read_run(CASES / "crossings_run")).splitlines()
     header = lines[1].split()
