@@ -164,3 +164,14 @@ budget-check reads 38.7 fF on ``xpa.ep`` and 42.2 fF on ``xpa.en`` against bound
 degeneration capacitor's plates. This is not mended. The sensitivities of the two nets are
 +0.0033 and -0.0018 GHz per fF at tt, so the excess moves bandwidth by about +0.05 GHz by
 the budget's own prediction, and the extracted bandwidth at ss_hot is 9.9 GHz.
+
+Operating point lost on a mismatch sample
+-----------------------------------------
+
+With the extracted core, the first of ten mismatch samples at ss_hot stopped in the ``offset``
+and ``prbs`` benches: dynamic gmin stepping, true gmin stepping and source stepping all
+failed, with NaN on the emitter and bias nodes. More iterations (``itl1=1000``) and more
+steps did not help. A 1 pS conductance from every node to ground (``rshunt=1e12``, the size
+of ngspice's default gmin) lets the stepping finish, and is now an option of every
+simulation in ``signoff/rxfe.toml`` and ``signoff/core.toml``. On two other samples at
+ss_hot that converged without it, the option moved the output offset by under 0.02 uV.
