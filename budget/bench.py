@@ -9,7 +9,7 @@ from pathlib import Path
 
 from budget import check
 from budget.netlist import Deck, NetlistError, included_subcircuits, logical_lines, read_estimates
-from budget.sens import (CELL, ESTIMATES, SensError, cell_schematics, perturbed, read_config, simulate, start_up)
+from budget.sens import (CELL, ESTIMATES, SensError, cell_schematics, perturbed, read_toml, simulate, start_up)
 from budget.solve import LOSS
 
 FIGURE = "bw_ghz"
@@ -97,7 +97,7 @@ def run(environment, options, simulator=simulate):
 
     # Cells and decks of the configuration
     try:
-        settings = read_config(options.config)
+        settings = read_toml(options.config)
         cells = settings.get("library", {}).get("cells", [])
         schematics = {cell: cell_schematics(settings, cell) for cell in cells}
         benches = [entry for entry in settings.get("bench", []) if entry.get("name") == options.bench]

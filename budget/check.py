@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from budget.netlist import Deck, NetlistError, canonical_net, element_nets, read_estimates, spice_number
-from budget.sens import (CELL, ESTIMATES, SensError, bench_schematics, cell_schematics, input_digest, load_limits,
-                         read_config, recorded_digest, sensitivity_corners)
+from budget.sens import (CELL, ESTIMATES, SensError, bench_schematics, cell_schematics, input_digest, read_toml,
+                         recorded_digest, sensitivity_corners)
 from budget.solve import SolveError, read_sensitivities
 
 # The steering nets carry the offset loop's integrating capacitors, so like the supplies and
@@ -249,7 +249,7 @@ def check(netlist, instance, estimates_path, schematic_files, sens, bounds_path,
 def current_sens(config, bench, limits, estimates, sens):
     """The corners of sens.csv, once its recorded digest matches today's inputs."""
     try:
-        corners = sensitivity_corners(load_limits(limits))
+        corners = sensitivity_corners(read_toml(limits))
         today = input_digest(bench_schematics(config, bench), estimates, corners)
         recorded = recorded_digest(sens)
     except SensError as error:
@@ -262,7 +262,7 @@ def current_sens(config, bench, limits, estimates, sens):
 
 def core_schematics(config, cell=CELL):
     try:
-        return cell_schematics(read_config(config), cell)
+        return cell_schematics(read_toml(config), cell)
     except SensError as error:
         raise CheckError(str(error)) from None
 

@@ -47,7 +47,7 @@ class Fit:
 
 # Corners
 
-def load_limits(path):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
@@ -201,14 +201,6 @@ def write_csv(path, rows, source, digest=None):
 
 # Inputs and their digest
 
-def read_config(config):
-    try:
-        with open(config, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SensError(f"cannot read {config}: {error}") from None
-
-
 def cell_schematics(settings, cell):
     """A cell's schematic files, from its [[cell]] entry or the [library] pattern."""
     entries = [entry for entry in settings.get("cell", []) if entry.get("name") == cell]
@@ -223,7 +215,7 @@ def cell_schematics(settings, cell):
 def bench_schematics(config, bench, root="."):
     """Every project file a bench's schematic run reads: each cell's schematics and the deck's
     own includes, such as the top wiring."""
-    settings = read_config(config)
+    settings = read_toml(config)
     root = Path(root)
     files = []
     for cell in settings.get("library", {}).get("cells", []):
@@ -317,7 +309,7 @@ def signoff_deck(config, bench, corner, folder):
 
 
 def config_name(config):
-    return read_config(config).get("name", Path(config).stem)
+    return read_toml(config).get("name", Path(config).stem)
 
 
 def read_table(path):
@@ -359,7 +351,7 @@ def main(argv=None):
         else:
             table = options.estimates or ESTIMATES
             estimates = read_table(table)
-            corners = sensitivity_corners(load_limits(options.limits))
+            corners = sensitivity_corners(read_toml(options.limits))
             digest = input_digest(bench_schematics(options.config, options.bench), table, corners)
             for corner in corners:
                 deck, init = signoff_deck(options.config, options.bench, corner, folder / corner / "deck")

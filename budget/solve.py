@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import linprog
 
-from budget.sens import SensError, load_limits, sensitivity_corners
+from budget.sens import SensError, read_toml, sensitivity_corners
 
 # Only losses count (a positive sensitivity earns no credit): 15 % of the bandwidth at each
 # corner, and the slow-hot prediction 5 % above the bw row's minimum.
@@ -190,7 +190,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        limits = load_limits(options.limits)
+        limits = read_toml(options.limits)
         corners = sensitivity_corners(limits)
         floor_corner, floor_ghz = corners[-1], floor_of(limits)
         table, baseline = read_sensitivities(options.sens, corners)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from budget.netlist import NetlistError, one_per_net, read_estimates, variables
-from budget.sens import SensError, fit, load_limits, measure_corner, perturbed, sensitivity_corners
+from budget.sens import SensError, fit, read_toml, measure_corner, perturbed, sensitivity_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -51,7 +51,7 @@ def test_ngspice_is_on_path():
 
 
 def test_sensitivity_corners_come_from_the_limits():
-    assert sensitivity_corners(load_limits(ROOT / "signoff" / "rxfe.limits.toml")) == ["tt", "ss_hot"]
+    assert sensitivity_corners(read_toml(ROOT / "signoff" / "rxfe.limits.toml")) == ["tt", "ss_hot"]
 
 
 def test_secant_fit_and_residual():
