@@ -118,6 +118,7 @@ PAIR_ROLES = ["p", "n", "n", "p"]
 
 Y_RS = 2.0          # sink degeneration, rppd 5 x 38
 Y_MOS = 42.0        # sinks and steered halves
+Y_DRAIN = 44.5      # their drains' strap, the input
 Y_RE = 57.0         # emitter resistors
 Y_Q = 63.0          # TIA Q1 halves
 Y_RF = 70.0         # feedback and collector resistors
@@ -143,7 +144,8 @@ X_INR_DROP = 49.0
 
 
 def hbt(core, center, y):
-    """npn13G2 Nx=2 centred on x; returns the access points of base, emitter and collector."""
+    """npn13G2 Nx=2 centred on x. The emitter strap stays on Metal2; returns the base and
+    collector access points on Metal4."""
     origin = center - 0.925
     core.device("npn13G2", {"Nx": 2}, origin, y)
     # base: Via1 on the base bar's left end, then up to Metal4
@@ -173,16 +175,15 @@ def tia_array(core):
             sx = core.strip(sink, k)
             core.box("m1", sx - 0.08, Y_RS + 38.1, sx + 0.08, Y_MOS + 0.1)
         drain = core.strip(sink, 1)
-        core.strip_via(drain, 44.5)
-        gate_x = drain
-        core.via("m1", "m2", gate_x, gate)
+        core.strip_via(drain, Y_DRAIN)
+        core.via("m1", "m2", drain, gate)
 
         # steered half: drain on strip 1, source (vtail) on strip 0
         steer = x + 1.5
         steer_gate = core.nmos(steer, Y_MOS, 5.0, 1)
-        core.strip_via(core.strip(steer, 1), 44.5)
+        core.strip_via(core.strip(steer, 1), Y_DRAIN)
         core.strip_via(core.strip(steer, 0), T_VTAIL, upper="m3")
-        core.hwire("m2", drain, core.strip(steer, 1), 44.5, 0.4)
+        core.hwire("m2", drain, core.strip(steer, 1), Y_DRAIN, 0.4)
         gx = steer + 0.59
         core.via("m1", "m4", gx, steer_gate)
         trunk = T_VSTEERP if outer else T_VSTEERN
@@ -191,8 +192,8 @@ def tia_array(core):
 
         # input: from the drains up to Q1's base, with a via onto the trunk
         base, collector = hbt(core, x, Y_Q)
-        core.via("m2", "m4", base[0], 44.5)
-        core.vwire("m4", base[0], 44.5, base[1])
+        core.via("m2", "m4", base[0], Y_DRAIN)
+        core.vwire("m4", base[0], Y_DRAIN, base[1])
         core.via("m3", "m4", base[0], T_IN if outer else T_INR)
 
         # emitter resistor, under the emitter strap
@@ -249,7 +250,7 @@ def tia_array(core):
     core.hwire("m3", X_LEFT, r2 + 2.09, T_VSTEERN, 0.4)
     core.hwire("m3", s0 + 1.3, X_OUTS_DROP, T_OUTS, 0.4)
     core.hwire("m3", r1 + 1.3, X_OUTR_DROP, T_OUTR, 0.4)
-    core.hwire("m2", X_LEFT, s3 - 2.97 + 0.2, Y_MOS + 10.4, 0.4)
+    core.hwire("m2", X_LEFT, s3 - 2.77, Y_MOS + 10.4, 0.4)
     core.hwire("m3", s0 + 1.65, 59.0, T_VTAIL, 0.4)
     core.hwire("m3", X_LEFT, 61.0, T_GND, 1.0)
 
@@ -409,11 +410,15 @@ def postamp(core, vbt_tia):
     core.vwire("m3", 114.0, 59.8, T_LOADTOP, 0.6)
     origin = 90.0
     core.device("npn13G2", {"Nx": 8}, origin, 92.0)
+
+    # emitter strap over to the rsil's top head
     core.box("m2", origin + 13.0, 91.215, 115.0, 92.77)
     core.box("m2", 113.0, 86.0, 115.0, 92.77)
     for i in range(4):
         vx = 113.3 + 0.45 * i
         core.box("v1", vx - VIA / 2, 86.2 - VIA / 2, vx + VIA / 2, 86.2 + VIA / 2)
+
+    # collector and base bars joined on Metal1, then up to the supply
     core.box("m1", origin - 2.5, 90.74, origin - 0.9, 93.46)
     core.box("m1", origin - 2.5, 90.74, origin, 90.98)
     core.box("m1", origin - 2.5, 93.02, origin, 93.46)
