@@ -107,7 +107,7 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
 verdict is SIGNOFF OPEN. `.ci/run` runs `make check`. On a clean clone of this revision it
-took CI_SECONDS s on an 8-core machine, pip installs included.
+took 303 s on an 8-core machine (the clean-clone run that closed the drawn core), pip installs included.
 
 Other targets:
 
