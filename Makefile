@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rxfe.toml
 GDS := build/layout/core.gds
 
-.PHONY: deps sim check test layout rules signoff pending stimulus sens budget budget-check picture crossings opramp clean
+.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,10 +14,15 @@ sim: deps layout
 	signoff sim $(CONFIG) ac prbs --corner tt
 
 # what CI runs
-check: deps layout rules test signoff pending
+check: deps model layout rules test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the behavioural model; the model bench compiles its own copy in its run folder
+model:
+	mkdir -p build/model
+	openvaf model/rxfe.va -o build/model/rxfe.osdi
 
 # always rebuilt: it takes a second, and a planted fault patches the script in a copy
 layout:

@@ -43,6 +43,13 @@ if tia_peak_db < 0
 end
 * loop gain at 10 Hz, as 1 + T from the closed-loop drop
 let ocl_gain_db = zt_dbohm - z_dc
+* response for the datasheet's plot
+let zdiff_re = real(v(outp) - v(outn))
+let zdiff_im = imag(v(outp) - v(outn))
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt zdiff_re zdiff_im
+
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_ghz = $&bw_ghz"
 echo "tia_peak_db = $&tia_peak_db"

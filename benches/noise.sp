@@ -15,8 +15,16 @@ cloadn outn 0 50f
 
 .control
 op
-noise v(outp, outn) ipd dec 20 10e3 7e9 1
+* A dec sweep ends on its last grid point at or below the stop frequency, and the total
+* integrates only to there. The grid starts at 7 kHz so that a point falls on 7 GHz.
+noise v(outp, outn) ipd dec 20 7e3 7.001e9 1
 print noise2.all > noise.txt
+* spectrum for the datasheet's plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
+setplot noise2
 ac lin 1 100e6 100e6
 let zt_ohm = mag(v(outp) - v(outn))
 let onoise_uv = noise2.onoise_total * 1e6
