@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rxfe.toml
 GDS := build/layout/core.gds
 
-.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp clean
+.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -59,6 +59,11 @@ crossings: deps layout
 
 opramp: deps
 	signoff run records/opramp.toml
+
+# from the last whole run of 'make signoff'; plots need matplotlib, which CI does not install
+datasheet: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	PYTHONPATH=. $(PYTHON) doc/datasheet.py
 
 picture: layout
 	$(PYTHON) layout/picture.py $(GDS) doc/core_layout.png

@@ -5,8 +5,7 @@ The plan was checked for faults before any circuit existed, from the requirement
 plan alone, once more after the first cut (rows S1 and S2), and again when the signal path
 became one drawn cell (rows R17 to R21). Each row below is a failing case that could be
 shown, with its severity, the fix (or why there is none) and the test or run that covers it
-now. "Later" marks a run that needs a part not built yet. Those parts are listed in
-``signoff/pending``.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +145,10 @@ now. "Later" marks a run that needs a part not built yet. Those parts are listed
        circuit fault that moves a model figure goes into ocl or ptat.
      - ``faults`` check of ``signoff run signoff/core.toml``: the planted
        ``layout_replica_steer_on_signal`` fails LVS. Row ``ocl_low_corner`` (at most 1 MHz)
-       at five corners. The circuit fault in ocl or ptat comes with the model (later).
+       at five corners. ``faults`` check of ``signoff run signoff/rxfe.toml``: the planted
+       ``ocl_integrator_short`` (both integrating capacitors a tenth of their length) moves
+       the low corner to 1.09 MHz at tt, which fails ``ocl_low_corner``. The ``model`` bench
+       fits the same low corner, so the fault moves the model's ``fl`` as well.
    * - R18
      - Two budget variables on one extracted net, and extracted couplings with no variable.
      - serious

@@ -175,3 +175,14 @@ steps did not help. A 1 pS conductance from every node to ground (``rshunt=1e12`
 of ngspice's default gmin) lets the stepping finish, and is now an option of every
 simulation in ``signoff/rxfe.toml`` and ``signoff/core.toml``. On two other samples at
 ss_hot that converged without it, the option moved the output offset by under 0.02 uV.
+
+Noise integrated to 6.3 GHz, not 7 GHz
+--------------------------------------
+
+The model's fitted noise density reproduced only 95 % of the ``noise`` bench's figure. The
+bench swept ``dec 20`` from 10 kHz to 7 GHz, and ngspice ends such a sweep on the last grid
+point at or below the stop, 6.31 GHz, so ``onoise_total`` left out 6.31 to 7 GHz. A resistor
+and capacitor deck with the same sweep showed that last point. The sweep now
+starts at 7 kHz with its stop just above 7 GHz, so its last point is 7 GHz. The input-referred
+noise of the extracted core at tt rose from 1.38 to 1.50 uA (``signoff sim signoff/rxfe.toml
+noise --corner tt``), against the 2 uA limit, because the density rises towards 7 GHz.

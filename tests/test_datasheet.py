@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MAX_ROW = {"name": "dj", "max": 12}
+MIN_ROW = {"name": "bw", "min": 7}
+BAND_ROW = {"name": "startup", "min": 0.95, "max": 1.05}
+
+
+@pytest.mark.parametrize("values", [[9.9, 13.2], [13.2, 9.9]])
+def test_worst_of_a_minimum_in_either_order(values):
+    assert datasheet.worst(MIN_ROW, values) == 9.9
+
+
+@pytest.mark.parametrize("values", [[0.43, 0.16], [0.16, 0.43]])
+def test_worst_of_a_maximum_in_either_order(values):
+    assert datasheet.worst(MAX_ROW, values) == 0.43
+
+
+@pytest.mark.parametrize("values", [[0.97, 1.01], [1.01, 0.97]])
+def test_worst_of_a_band_is_nearest_an_edge(values):
+    assert datasheet.worst(BAND_ROW, values) == 0.97
+
+
+def test_three_sigma_cell_gives_both_bounds():
+    row = {"name": "offset", "min": -3, "max": 3, "statistic": "3sigma"}
+    entries = [("tt, 3sigma of 30 samples", 0.79, "mV", "schematic"), ("tt, 3sigma of 30 samples", -0.61, "mV", "")]
+    assert datasheet.cell_text(row, entries) == "-0.6100 / 0.7900"
+
+
+def test_corner_of_where():
+    assert datasheet.corner_of("ss_hot vdd=2.625") == "ss_hot"
+    assert datasheet.corner_of("tt sample 6") == "tt"
+    assert datasheet.corner_of("ff_cold, 3sigma of 10 samples") == "ff_cold"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("nokit_hot")
+
+
+def test_values_read():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    assert values["bw"] == [("tt", 13.2, "GHz", "schematic"), ("ss_hot", 9.9, "GHz", "schematic")]
+
+
+def test_garbled_values_fail():
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        datasheet.read_values(CASES / "datasheet_values_garbled.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no values"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_noise_density_over_the_transimpedance(tmp_path):
+    freq = np.geomspace(1e3, 1e11, 81)
+    response = 1000 / (1 + 1j * freq / 1e10)
+    (tmp_path / "response.txt").write_text("frequency re im\n" + "".join(
+        f"{f:.9e} {h.real:.9e} {h.imag:.9e}\n" for f, h in zip(freq, response)))
+    noise_freq = np.geomspace(7e3, 7e9, 61)
+    output = 2e-8 * np.abs(1 / (1 + 1j * noise_freq / 1e10))
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n" + "".join(
+        f"{f:.9e} {v:.9e}\n" for f, v in zip(noise_freq, output)))
+    _, density = datasheet.noise_density(tmp_path / "noise.txt", tmp_path / "response.txt")
+    assert np.allclose(density, 20e-12, rtol=2e-3)
+
+
+def test_truncated_noise_spectrum_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency onoise_spectrum\n1e4 2e-8\n1e5\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_columns(tmp_path / "noise.txt", 2)
+
+
+@pytest.mark.parametrize("instants, phase", [([210.0, 310.0, 410.0], 10.0), ([299.0, 301.0], 0.0),
+                                             ([301.0, 299.0], 0.0), ([245.0, 555.0], 50.0)])
+def test_crossing_phase(instants, phase):
+    found = datasheet.crossing_phase(np.array(instants))
+    assert min(abs(found - phase), 100 - abs(found - phase)) < 1e-9
+
+
+def test_no_crossing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossing_phase(np.array([]))
