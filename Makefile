@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/rxfe.toml
 GDS := build/layout/core.gds
 
-.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet clean
+.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet eye31 bathtub sensitivity overload-sweep clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -59,6 +59,14 @@ crossings: deps layout
 
 opramp: deps
 	signoff run records/opramp.toml
+
+# records outside CI, on the behavioural model with fresh parameter cards
+eye31 bathtub sensitivity: deps model layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-doc.txt
+	$(PYTHON) -m records.model_records $@
+
+overload-sweep: deps model layout
+	$(PYTHON) -m records.model_records overload
 
 # from the last whole run of 'make signoff'; plots need matplotlib, which CI does not install
 datasheet: deps

@@ -35,7 +35,8 @@ module rxfe(in, outp, outn, vcc, gnd);
 
     analog begin
         w0 = `M_TWO_PI * f0;
-        // The closed loop's -3 dB point sits at the integrator's zero times sqrt((1 + T0)^2 - 2).
+        // wz is the lossy integrator's corner, which is the closed loop's zero. The closed
+        // loop's -3 dB point lies at wz * sqrt((1 + T0)^2 - 2).
         wz = `M_TWO_PI * fl / sqrt((1 + loopgain) * (1 + loopgain) - 2);
 
         // input held near vin, photocurrent sensed in rin

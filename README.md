@@ -132,6 +132,7 @@ Other targets:
 | `make picture` | the layout's PNG, `doc/core_layout.png` |
 | `make stimulus` | writes the PRBS7 current sources `benches/prbs7_*.inc` |
 | `make model` | compiles the Verilog-A model (`build/model/rxfe.osdi`) |
+| `make eye31`, `make bathtub`, `make sensitivity`, `make overload-sweep` | records on the model, outside CI (`doc/model_records.rst`) |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results table from the last whole `make signoff` |
 
 ## Blocks
