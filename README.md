@@ -115,7 +115,8 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
 
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
-verdict is SIGNOFF OPEN. `.ci/run` runs `make check`. On a clean clone of this revision it
+verdict is SIGNOFF OPEN. The list holds no item now, and both configurations end in
+SIGNOFF PASS on the run that the results table names. `.ci/run` runs `make check`. On a clean clone of this revision it
 took 303 s on an 8-core machine (the clean-clone run that closed the drawn core), pip installs included.
 
 Other targets:
