@@ -113,10 +113,8 @@ def worst(row, values):
     return min(values, key=lambda value: min(value - low, high - value))
 
 
-def number(value):
-    if value == int(value) and abs(value) < 1e4:
-        return str(int(value))
-    return f"{value:#.4g}"
+def number(value, count=False):
+    return str(int(value)) if count and value == int(value) else f"{value:#.4g}"
 
 
 def cell_text(row, entries):
@@ -124,13 +122,13 @@ def cell_text(row, entries):
     values = [value for _, value, _, _ in entries]
     if row.get("statistic") == "3sigma":
         return f"{number(min(values))} / {number(max(values))}"
-    return number(worst(row, values))
+    return number(worst(row, values), count=row.get("figure", "").endswith("bit_errors"))
 
 
 def limit_text(row):
     if "min" in row and "max" in row:
-        return f"{number(row['min'])} to {number(row['max'])}"
-    return f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
 def bench_of(row):
