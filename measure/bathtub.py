@@ -1,14 +1,11 @@
 """Eye, BER bathtub and sensitivity of a long PRBS record, with Gaussian noise added to a noiseless eye."""
 
 import math
-from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.special import erfc, ndtri
 
-from measure.eye import PHASE_STEP_PS, crossings, pick_centre
-from measure.prbs import BIT_PS, LATENCY_MAX_PS, LEAD_IN_PS
+from measure.eye import EyeError
 
 BATHTUB_STEP_UI = 0.01
 BER_TARGET = 1e-12
@@ -16,123 +13,8 @@ BER_TARGET = 1e-12
 LOG_FLOOR = -300.0
 
 
-class BathtubError(Exception):
-    pass
-
-
-@dataclass
-class Pattern:
-    """The bits of a record and the range of them that is judged."""
-    bits: np.ndarray
-    first: int
-    last: int
-    bit_ps: float = BIT_PS
-    lead_in_ps: float = LEAD_IN_PS
-
-    def __post_init__(self):
-        self.bits = np.asarray(self.bits, dtype=int)
-        if self.bits.ndim != 1 or not np.all((self.bits == 0) | (self.bits == 1)):
-            raise BathtubError("the bits must be a list of 0 and 1")
-        if not 1 <= self.first < self.last < len(self.bits):
-            raise BathtubError(f"judged bits {self.first} to {self.last} do not lie inside {len(self.bits)} bits")
-        if not np.any(self.bits[self.first:self.last + 1] != self.bits[self.first - 1:self.last]):
-            raise BathtubError("the judged bits hold no transition")
-
-    @property
-    def judged(self):
-        return np.arange(self.first, self.last + 1)
-
-    def stop_ps(self, latency_max_ps=LATENCY_MAX_PS):
-        """End of a record that covers the last judged bit at the largest latency searched."""
-        return self.lead_in_ps + (self.last + 1) * self.bit_ps + latency_max_ps
-
-
-def read_waveform(path, pattern, latency_max_ps=LATENCY_MAX_PS):
-    """Time in ps and vdiff in V from a wrdata file with its header line, long enough for the pattern."""
-    path = Path(path)
-    if not path.is_file():
-        raise BathtubError(f"no waveform {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise BathtubError(f"{path} is empty")
-    header = lines[0].split()
-    if len(header) != 2 or header[0].lower() != "time":
-        raise BathtubError(f"{path}:1: expected a header 'time vdiff' (set wr_vecnames), got {lines[0].strip()[:60]!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            if len(words) != 2:
-                raise ValueError
-            rows.append((float(words[0]), float(words[1])))
-        except ValueError:
-            raise BathtubError(f"{path}:{number}: expected two numbers (time, vdiff), got {line.strip()[:60]!r}") from None
-        if not (math.isfinite(rows[-1][0]) and math.isfinite(rows[-1][1])):
-            raise BathtubError(f"{path}:{number}: value is not finite")
-    if len(rows) < 2:
-        raise BathtubError(f"{path} holds no waveform after its header")
-
-    data = np.array(rows)
-    times, volts = data[:, 0] * 1e12, data[:, 1]
-    if np.any(np.diff(times) < 0):
-        raise BathtubError(f"{path}:{int(np.argmax(np.diff(times) < 0)) + 3}: time runs backwards")
-    start = pattern.lead_in_ps + (pattern.first - 1) * pattern.bit_ps
-    if times[0] > start:
-        raise BathtubError(f"{path} starts at {times[0] / 1000:g} ns; the judged bits need it from {start / 1000:g} ns")
-    if times[-1] < pattern.stop_ps(latency_max_ps):
-        raise BathtubError(f"{path} ends at {times[-1] / 1000:g} ns; the judged bits need "
-                           f"{pattern.stop_ps(latency_max_ps) / 1000:g} ns")
-    return times, volts
-
-
-# Noiseless eye
-
-def sample_eye(times, volts, pattern, latencies):
-    """Errors and opening (V) at each latency, sampling each judged bit at its centre; bit 1 is vdiff above 0 V."""
-    judged = pattern.judged
-    expected = pattern.bits[judged].astype(bool)
-    centres = pattern.lead_in_ps + (judged + 0.5) * pattern.bit_ps
-    samples = np.interp(latencies[:, None] + centres[None, :], times, volts)
-    errors = np.count_nonzero((samples > 0) != expected[None, :], axis=1)
-    opening = samples[:, expected].min(axis=1) - samples[:, ~expected].max(axis=1)
-    return errors, opening
-
-
-def jitter(instants, pattern, latency):
-    """Peak-to-peak deviation (ps) of the judged crossings, their mean deviation, their count and the judged
-    transitions left without one, which set the jitter to a whole bit."""
-    nearest = np.rint((instants - pattern.lead_in_ps - latency) / pattern.bit_ps).astype(int)
-    judged = (nearest >= pattern.first) & (nearest <= pattern.last)
-    deviation = instants[judged] - (pattern.lead_in_ps + nearest[judged] * pattern.bit_ps + latency)
-
-    index = pattern.judged
-    transitions = index[pattern.bits[index] != pattern.bits[index - 1]]
-    missing = int(np.count_nonzero(~np.isin(transitions, nearest[judged])))
-    if missing or deviation.size == 0:
-        return pattern.bit_ps, 0.0, int(deviation.size), max(missing, 1)
-    return float(deviation.max() - deviation.min()), float(deviation.mean()), int(deviation.size), 0
-
-
-def eye(times, volts, pattern, latency_max_ps=LATENCY_MAX_PS):
-    """Bit errors, jitter and opening at the best latency, as measure.eye judges a PRBS7 bench."""
-    latencies = np.arange(0.0, latency_max_ps + PHASE_STEP_PS / 2, PHASE_STEP_PS)
-    errors, opening = sample_eye(times, volts, pattern, latencies)
-    centre = pick_centre(errors, opening)
-    latency = float(latencies[centre])
-    instants, _ = crossings(times, volts)
-    dj, mean_deviation, count, missing = jitter(instants, pattern, latency)
-    return {
-        "bit_errors": int(errors[centre]),
-        "dj_ps": dj,
-        "eye_mv": float(opening[centre]) * 1e3,
-        "latency_ps": latency,
-        "crossing_ps": latency + mean_deviation,
-        "crossings": count,
-        "missing_crossings": missing,
-    }
+# The bathtub's errors are the eye's, so a caller of both catches one class
+BathtubError = EyeError
 
 
 # Gaussian noise on the noiseless eye

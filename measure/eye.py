@@ -3,11 +3,12 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from measure.prbs import BIT_PS, JUDGED_FIRST, JUDGED_LAST, LATENCY_MAX_PS, LEAD_IN_PS, STOP_PS, bit_pattern
+from measure.prbs import BIT_PS, JUDGED_FIRST, JUDGED_LAST, LATENCY_MAX_PS, LEAD_IN_PS, bit_pattern
 
 FILE_NAME = "eye.txt"
 PHASE_STEP_PS = 0.5
@@ -18,8 +19,42 @@ class EyeError(Exception):
     pass
 
 
-def read_waveform(path):
-    """Time in ps and vdiff in V from a wrdata file with its header line."""
+@dataclass
+class Pattern:
+    """The bits of a record and the range of them that is judged."""
+    bits: np.ndarray
+    first: int
+    last: int
+    bit_ps: float = BIT_PS
+    lead_in_ps: float = LEAD_IN_PS
+
+    def __post_init__(self):
+        self.bits = np.asarray(self.bits, dtype=int)
+        if self.bits.ndim != 1 or not np.all((self.bits == 0) | (self.bits == 1)):
+            raise EyeError("the bits must be a list of 0 and 1")
+        if not 1 <= self.first < self.last < len(self.bits):
+            raise EyeError(f"judged bits {self.first} to {self.last} do not lie inside {len(self.bits)} bits")
+        if not np.any(self.bits[self.first:self.last + 1] != self.bits[self.first - 1:self.last]):
+            raise EyeError("the judged bits hold no transition")
+
+    @property
+    def judged(self):
+        return np.arange(self.first, self.last + 1)
+
+    def stop_ps(self, latency_max_ps=LATENCY_MAX_PS):
+        """End of a record that covers the last judged bit at the largest latency searched."""
+        return self.lead_in_ps + (self.last + 1) * self.bit_ps + latency_max_ps
+
+
+def prbs7_pattern():
+    """The PRBS7 benches' bits, the last two periods judged."""
+    return Pattern(bit_pattern(), JUDGED_FIRST, JUDGED_LAST)
+
+
+def read_waveform(path, pattern=None, latency_max_ps=LATENCY_MAX_PS):
+    """Time in ps and vdiff in V from a wrdata file with its header line, long enough for the
+    pattern (the PRBS7 benches' by default)."""
+    pattern = pattern or prbs7_pattern()
     path = Path(path)
     if not path.is_file():
         raise EyeError(f"no waveform {path}")
@@ -54,11 +89,12 @@ def read_waveform(path):
     if np.any(np.diff(times) < 0):
         step = int(np.argmax(np.diff(times) < 0)) + 3
         raise EyeError(f"{path}:{step}: time runs backwards")
-    start = LEAD_IN_PS + (JUDGED_FIRST - 1) * BIT_PS
+    start = pattern.lead_in_ps + (pattern.first - 1) * pattern.bit_ps
     if times[0] > start:
         raise EyeError(f"{path} starts at {times[0] / 1000:g} ns; the judged bits need it from {start / 1000:g} ns")
-    if times[-1] < STOP_PS:
-        raise EyeError(f"{path} ends at {times[-1] / 1000:g} ns; the judged bits need {STOP_PS / 1000:g} ns")
+    stop = pattern.stop_ps(latency_max_ps)
+    if times[-1] < stop:
+        raise EyeError(f"{path} ends at {times[-1] / 1000:g} ns; the judged bits need {stop / 1000:g} ns")
     return times, volts
 
 
@@ -73,12 +109,12 @@ def crossings(times, volts):
     return instants, directions
 
 
-def sample_eye(times, volts, bits, latencies):
+def sample_eye(times, volts, pattern, latencies):
     """Errors and opening (V) at each latency, sampling each judged bit at its centre."""
     # Bit 1 is vdiff above 0 V, as the design fixes it; the other sign is never tried.
-    judged = np.arange(JUDGED_FIRST, JUDGED_LAST + 1)
-    expected = bits[judged].astype(bool)
-    centres = LEAD_IN_PS + (judged + 0.5) * BIT_PS
+    judged = pattern.judged
+    expected = pattern.bits[judged].astype(bool)
+    centres = pattern.lead_in_ps + (judged + 0.5) * pattern.bit_ps
     samples = np.interp(latencies[:, None] + centres[None, :], times, volts)
     decided = samples > 0
     errors = np.count_nonzero(decided != expected[None, :], axis=1)
@@ -103,42 +139,50 @@ def pick_centre(errors, opening):
     return (first + last) // 2
 
 
-def jitter(instants, bits, latency):
-    """Peak-to-peak deviation (ps) of the judged crossings, their count, and judged transitions left without one."""
+def jitter(instants, pattern, latency):
+    """Peak-to-peak deviation (ps) of the judged crossings, their mean deviation, their count, and
+    judged transitions left without one."""
     # Each crossing belongs to its nearest bit boundary. A transition with no crossing there
     # sets dj to a whole bit period, so a closed eye can never pass on jitter.
-    nearest = np.rint((instants - LEAD_IN_PS - latency) / BIT_PS).astype(int)
-    judged = (nearest >= JUDGED_FIRST) & (nearest <= JUDGED_LAST)
-    deviation = instants[judged] - (LEAD_IN_PS + nearest[judged] * BIT_PS + latency)
+    nearest = np.rint((instants - pattern.lead_in_ps - latency) / pattern.bit_ps).astype(int)
+    judged = (nearest >= pattern.first) & (nearest <= pattern.last)
+    deviation = instants[judged] - (pattern.lead_in_ps + nearest[judged] * pattern.bit_ps + latency)
 
-    transitions = [index for index in range(JUDGED_FIRST, JUDGED_LAST + 1) if bits[index] != bits[index - 1]]
-    found = set(nearest[judged].tolist())
-    missing = sum(1 for index in transitions if index not in found)
+    index = pattern.judged
+    transitions = index[pattern.bits[index] != pattern.bits[index - 1]]
+    missing = int(np.count_nonzero(~np.isin(transitions, nearest[judged])))
 
     if missing or deviation.size == 0:
-        return BIT_PS, int(deviation.size), max(missing, 1)
-    return float(deviation.max() - deviation.min()), int(deviation.size), 0
+        return pattern.bit_ps, 0.0, int(deviation.size), max(missing, 1)
+    return float(deviation.max() - deviation.min()), float(deviation.mean()), int(deviation.size), 0
 
 
-def measure(path):
-    times, volts = read_waveform(path)
-    bits = np.array(bit_pattern())
-
-    latencies = np.arange(0.0, LATENCY_MAX_PS + PHASE_STEP_PS / 2, PHASE_STEP_PS)
-    errors, opening = sample_eye(times, volts, bits, latencies)
+def judge(times, volts, pattern, latency_max_ps=LATENCY_MAX_PS):
+    """Bit errors, jitter and opening at the best latency, and the mean crossing's delay."""
+    latencies = np.arange(0.0, latency_max_ps + PHASE_STEP_PS / 2, PHASE_STEP_PS)
+    errors, opening = sample_eye(times, volts, pattern, latencies)
     centre = pick_centre(errors, opening)
     latency = float(latencies[centre])
 
     instants, _ = crossings(times, volts)
-    dj, count, missing = jitter(instants, bits, latency)
+    dj, mean_deviation, count, missing = jitter(instants, pattern, latency)
     return {
         "bit_errors": int(errors[centre]),
         "dj_ps": dj,
         "eye_mv": float(opening[centre]) * 1e3,
         "latency_ps": latency,
+        "crossing_ps": latency + mean_deviation,
         "crossings": count,
         "missing_crossings": missing,
     }
+
+
+def measure(path):
+    """The figures of a PRBS7 bench's eye.txt."""
+    pattern = prbs7_pattern()
+    figures = judge(*read_waveform(path, pattern), pattern)
+    del figures["crossing_ps"]
+    return figures
 
 
 def main():

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import bathtub, eye as prbs7_eye, noise_source, prbs, prbs31
+from measure import bathtub, eye, noise_source, prbs, prbs31
 from model.bench import BenchError, figures_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -193,7 +193,7 @@ def fresh(name):
 # PRBS31 runs
 
 def pattern31():
-    return bathtub.Pattern(prbs31.prbs31(BITS), SETTLE_BITS, BITS - 1)
+    return eye.Pattern(prbs31.prbs31(BITS), SETTLE_BITS, BITS - 1)
 
 
 def prbs31_deck(title, card, folder, amplitude, noisy=False, spectrum=False):
@@ -210,8 +210,8 @@ def prbs31_deck(title, card, folder, amplitude, noisy=False, spectrum=False):
 
 def waveform_eye(folder, pattern):
     try:
-        times, volts = bathtub.read_waveform(folder / "eye.txt", pattern)
-        return times, volts, bathtub.eye(times, volts, pattern)
+        times, volts = eye.read_waveform(folder / "eye.txt", pattern)
+        return times, volts, eye.judge(times, volts, pattern)
     except bathtub.BathtubError as error:
         raise RecordError(f"{folder}: {error}") from None
 
@@ -368,8 +368,8 @@ def record_overload(corner="tt"):
     results = {}
     for amplitude, (folder, _) in zip(OVERLOAD, jobs):
         try:
-            results[f"{amplitude * 1e6:g}"] = prbs7_eye.measure(folder / "eye.txt")
-        except prbs7_eye.EyeError as error:
+            results[f"{amplitude * 1e6:g}"] = eye.measure(folder / "eye.txt")
+        except eye.EyeError as error:
             raise RecordError(f"{folder}: {error}") from None
     return {corner: results}
 

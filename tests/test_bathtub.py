@@ -4,8 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import bathtub
-from measure.bathtub import BathtubError, Pattern
+from measure import bathtub, eye
+from measure.bathtub import BathtubError
+from measure.eye import Pattern
 from measure.prbs import BIT_PS, LEAD_IN_PS
 from measure.prbs31 import prbs31
 
@@ -37,7 +38,7 @@ SHORT_SEARCH_PS = 60.0
 
 def bathtub_of(pattern, sigma, latency_max_ps=SHORT_SEARCH_PS, **options):
     times, volts = waveform(pattern.bits, **options)
-    figures = bathtub.eye(times, volts, pattern, latency_max_ps)
+    figures = eye.judge(times, volts, pattern, latency_max_ps)
     margin = bathtub.margins(times, volts, pattern, figures["crossing_ps"], PHASES)
     return figures, bathtub.bathtub(margin, sigma)
 
@@ -95,7 +96,7 @@ def test_mean_over_bits():
 def test_swapped_sign_closes_the_eye():
     pattern = alternating()
     times, volts = waveform(pattern.bits, sign=-1.0)
-    figures = bathtub.eye(times, volts, pattern, SHORT_SEARCH_PS)
+    figures = eye.judge(times, volts, pattern, SHORT_SEARCH_PS)
     assert figures["bit_errors"] == len(pattern.judged)
     margin = bathtub.margins(times, volts, pattern, 30.0, PHASES)
     ber = bathtub.bathtub(margin, 1e-3)
@@ -106,7 +107,7 @@ def test_swapped_sign_closes_the_eye():
 def test_prbs31_run_keeps_margin_only_at_transitions():
     bits = prbs31(400)
     pattern = Pattern(bits, 8, 399)
-    figures, ber = bathtub_of(pattern, 1e-3, bathtub.LATENCY_MAX_PS, ramp=60.0, swing=0.01)
+    figures, ber = bathtub_of(pattern, 1e-3, eye.LATENCY_MAX_PS, ramp=60.0, swing=0.01)
     transitions = sum(bits[index] != bits[index - 1] for index in pattern.judged)
     # at the crossing itself half of each transition's bits are wrong
     assert ber[0] == pytest.approx(0.5 * transitions / len(pattern.judged), rel=0.05)
@@ -118,7 +119,7 @@ def test_prbs31_run_keeps_margin_only_at_transitions():
 def test_eye_latency_and_jitter():
     pattern = Pattern(prbs31(300), 8, 299)
     times, volts = waveform(pattern.bits, latency=47.0, rising=3.0, falling=-3.0)
-    figures = bathtub.eye(times, volts, pattern)
+    figures = eye.judge(times, volts, pattern)
     assert figures["dj_ps"] == pytest.approx(6.0, abs=0.2)
     assert figures["crossing_ps"] == pytest.approx(47.0, abs=1.0)
     assert figures["eye_mv"] == pytest.approx(20.0, rel=0.02)
@@ -213,7 +214,7 @@ def test_reads_what_it_wrote(tmp_path):
     pattern = alternating()
     times, volts = waveform(pattern.bits)
     write(tmp_path / "eye.txt", times, volts)
-    read_times, read_volts = bathtub.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
+    read_times, read_volts = eye.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
     assert read_times == pytest.approx(times) and read_volts == pytest.approx(volts)
 
 
@@ -221,15 +222,15 @@ def test_reads_what_it_wrote(tmp_path):
                                          ("model_records_no_header.txt", "header")])
 def test_bad_file(tmp_path, case, words):
     with pytest.raises(BathtubError, match=words):
-        bathtub.read_waveform(CASES / case, alternating())
+        eye.read_waveform(CASES / case, alternating())
 
 
 def test_missing_and_empty_file(tmp_path):
     with pytest.raises(BathtubError, match="no waveform"):
-        bathtub.read_waveform(tmp_path / "eye.txt", alternating())
+        eye.read_waveform(tmp_path / "eye.txt", alternating())
     (tmp_path / "eye.txt").write_text("")
     with pytest.raises(BathtubError, match="empty"):
-        bathtub.read_waveform(tmp_path / "eye.txt", alternating())
+        eye.read_waveform(tmp_path / "eye.txt", alternating())
 
 
 def test_not_a_number(tmp_path):
@@ -238,7 +239,7 @@ def test_not_a_number(tmp_path):
     volts[300] = np.nan
     write(tmp_path / "eye.txt", times, volts)
     with pytest.raises(BathtubError, match="not finite"):
-        bathtub.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
+        eye.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
 
 
 def test_time_runs_backwards(tmp_path):
@@ -247,7 +248,7 @@ def test_time_runs_backwards(tmp_path):
     times[10], times[11] = times[11], times[10]
     write(tmp_path / "eye.txt", times, volts)
     with pytest.raises(BathtubError, match="backwards"):
-        bathtub.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
+        eye.read_waveform(tmp_path / "eye.txt", pattern, latency_max_ps=100.0)
 
 
 def test_too_short(tmp_path):
@@ -255,7 +256,7 @@ def test_too_short(tmp_path):
     times, volts = waveform(pattern.bits)
     write(tmp_path / "eye.txt", times[:5000], volts[:5000])
     with pytest.raises(BathtubError, match="ends at"):
-        bathtub.read_waveform(tmp_path / "eye.txt", pattern)
+        eye.read_waveform(tmp_path / "eye.txt", pattern)
 
 
 @pytest.mark.parametrize("bits, first, last, words", [([0, 1, 0, 1], 0, 3, "inside"), ([0, 1, 0, 1], 1, 4, "inside"),
