@@ -4,6 +4,7 @@ Transformation for IC Physical Design", section III."""
 import argparse
 import csv
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -111,14 +112,14 @@ def figure_of(text, figure, where):
         value = float(found[-1])
     except ValueError:
         raise SensError(f"{where} printed {figure} = {found[-1]!r}, not a number") from None
-    if value != value:
-        raise SensError(f"{where} printed {figure} = nan")
+    if not math.isfinite(value):
+        raise SensError(f"{where} printed {figure} = {value}")
     return value
 
 
-def simulate(job):
-    folder, text, init_folder, figure = job
-    folder = folder.resolve()
+def run_deck(folder, text, init_folder):
+    """One ngspice run of the deck in its own folder, with the start-up file of init_folder; its output."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
     deck.write_text(text)
@@ -127,10 +128,16 @@ def simulate(job):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
     except FileNotFoundError:
         raise SensError("ngspice is not on PATH") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
     if done.returncode != 0:
         raise SensError(f"ngspice exited with {done.returncode} in {folder / 'run.log'}")
-    return figure_of(done.stdout + done.stderr, figure, folder / "run.log")
+    return output
+
+
+def simulate(job):
+    folder, text, init_folder, figure = job
+    return figure_of(run_deck(folder, text, init_folder), figure, Path(folder).resolve() / "run.log")
 
 
 def fit(estimate_ff, bw0, bw1, bw2):

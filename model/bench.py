@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from budget.sens import ERROR, FAILED_MEASURE, absolute_includes, start_up
+from budget.sens import SensError, absolute_includes, figure_of, run_deck, start_up
 from measure import noise
 from model import fit
 
@@ -36,24 +36,10 @@ class BenchError(Exception):
 
 
 def figures_of(text, names, where):
-    problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if problems:
-        raise BenchError(f"ngspice failed in {where}: {problems[0][:160]}")
-    if FAILED_MEASURE.search(text):
-        raise BenchError(f"a measure failed in {where}: {FAILED_MEASURE.search(text)[0].strip()[:160]}")
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not found:
-            raise BenchError(f"{where} printed no '{name} = number'")
-        try:
-            value = float(found[-1])
-        except ValueError:
-            raise BenchError(f"{where} printed {name} = {found[-1]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where} printed {name} = {value}")
-        values[name] = value
-    return values
+    try:
+        return {name: figure_of(text, name, where) for name in names}
+    except SensError as error:
+        raise BenchError(str(error)) from None
 
 
 def photodiode(path):
@@ -96,19 +82,10 @@ def deck(path, circuit, title, osdi=None):
 
 
 def simulate(job):
-    folder, text, init_folder = job
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init_folder.resolve()), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder / 'run.log'}")
-    return output
+        return run_deck(*job)
+    except SensError as error:
+        raise BenchError(str(error)) from None
 
 
 def run_all(decks, folder, init_folder, jobs):

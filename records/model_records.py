@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -14,6 +13,7 @@ import numpy as np
 
 from measure import bathtub, eye, noise_source, prbs, prbs31
 from model.bench import BenchError, figures_of
+from model.bench import simulate as bench_simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "records"
@@ -161,16 +161,8 @@ def simulate(folder, names=()):
     init = folder / "init"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve()), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise RecordError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise RecordError(f"ngspice exited with {done.returncode} in {folder / 'run.log'}")
-    try:
+        output = bench_simulate((folder, (folder / "run.sp").read_text(), init))
         return figures_of(output, names, folder / "run.log")
     except BenchError as error:
         raise RecordError(str(error)) from None
