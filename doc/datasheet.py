@@ -8,11 +8,11 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from budget.sens import SensError, read_toml
 from measure import eye
 from model import fit
 
@@ -45,9 +45,9 @@ def read_rows(config):
             return
         seen.add(path)
         try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"cannot read {path}: {error}") from None
+            data = read_toml(path)
+        except SensError as error:
+            raise DatasheetError(str(error)) from None
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             load(name)
