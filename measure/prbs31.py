@@ -26,7 +26,7 @@ def prbs31(count, register=ALL_ONES):
 
 
 def pwl_points(bits, low, high, bit_ps=BIT_PS, lead_in_ps=LEAD_IN_PS, edge_ps=EDGE_PS):
-    """(time in ps, current in A) corners: the mean until the lead-in ends, then the bits."""
+    """(time in ps, current in A) corners: the mean until the first bit, then the bits."""
     if not bits or any(bit not in (0, 1) for bit in bits):
         raise StimulusError("the bits must be a non-empty list of 0 and 1")
     if not 0 < edge_ps < bit_ps:

@@ -117,7 +117,7 @@ the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
 verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
 verdict is SIGNOFF OPEN. The list holds no item now, and both configurations end in
 SIGNOFF PASS on the run that the results table names. `.ci/run` runs `make check`. On a clean clone of this revision it
-took 286 s on an 8-core machine, pip installs included.
+took 265 s on an 8-core machine, pip installs included.
 
 Other targets:
 
