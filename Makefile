@@ -26,7 +26,7 @@ model:
 
 # always rebuilt: it takes a second, and a planted fault patches the script in a copy
 layout:
-	$(PYTHON) layout/core.py $(GDS)
+	$(PYTHON) -m layout.core $(GDS)
 
 rules: layout
 	$(PYTHON) -m layout.rules $(GDS)
