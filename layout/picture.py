@@ -1,4 +1,4 @@
-"""PNG of a GDS with the kit's layer colours."""
+"""PNG of a GDS with the kit's layer colours, texts hidden."""
 
 import os
 import sys
@@ -6,10 +6,14 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, width=1000, height=760):
+def main(gds, png, width=900, height=680):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+
+    # The PCells' own 63/0 texts and our port labels cover the devices at this scale.
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)
