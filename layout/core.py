@@ -20,6 +20,7 @@ Y_RE = 57.0         # emitter resistors
 Y_Q = 63.0          # TIA Q1 halves
 Y_RF = 70.0         # feedback and collector resistors
 Y_TAIL_A, Y_TAIL_B = 1.5, 9.0
+Y_BOTTOM = -1.0     # the cell's lower edge, where vbt leaves on Metal4
 Y_PAIR = 47.0
 Y_LOAD = 55.0
 
@@ -38,6 +39,7 @@ T_LOADTOP = 58.5
 X_LEFT, X_RIGHT = 1.0, 128.0
 X_OUTS_DROP, X_OUTR_DROP = 64.5, 65.5
 X_INR_DROP = 49.0
+X_VBT = 62.0        # bias drop of the tails
 
 
 def hbt(core, center, y):
@@ -250,10 +252,10 @@ def postamp(core, vbt_tia):
     core.hwire("m3", 66.0, 123.0, T_GND_TAIL, 1.0)
 
     # bias line of the tails, both rows, and the TIA's tail
-    drop = 62.0
+    drop = X_VBT
     for y in (Y_TAIL_A + 5.4, Y_TAIL_B + 5.4, vbt_tia[1]):
         core.via("m2", "m4", drop, y)
-    core.vwire("m4", drop, Y_TAIL_A + 5.4, vbt_tia[1])
+    core.vwire("m4", drop, Y_BOTTOM, vbt_tia[1])
     for y in (Y_TAIL_A + 5.4, Y_TAIL_B + 5.4):
         core.hwire("m2", drop, 66.5, y, 0.4)
     core.hwire("m2", vbt_tia[0], drop, vbt_tia[1], 0.4)
@@ -356,7 +358,7 @@ def build(path):
     core.label("m3", "vsteerp", X_LEFT, T_VSTEERP)
     core.label("m3", "vsteern", X_LEFT, T_VSTEERN)
     core.label("m2", "vbs", X_LEFT, Y_MOS + 10.4)
-    core.label("m2", "vbt", vbt[0], vbt[1])
+    core.label("m4", "vbt", X_VBT, Y_BOTTOM + 0.15)
     core.label("m3", "vcc", X_LEFT, T_VCC)
     core.label("m3", "gnd", X_LEFT, T_GND)
     core.label("m3", "outp", X_RIGHT, T_OUTP)
