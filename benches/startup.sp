@@ -22,10 +22,30 @@ xcopys copys_drain vbs copys_source 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=
 xcopys_r copys_source 0 0 rppd w=1u l=38u b=0
 
 * PTAT resistor replica
-* Same size as xr in the cell, at the core current, so the theory takes the resistance
-* of this corner and temperature.
+* The same eight segments as xr in the cell, at the core current, so the theory takes the
+* resistance of this corner and temperature.
 irep 0 rep 25u
-xrep rep 0 0 rsil w=1u l=321.9u b=0
+xrep_1 rep rep1 0 rsil w=1u l=39.09u b=0
+xrep_2 rep1 rep2 0 rsil w=1u l=39.09u b=0
+xrep_3 rep2 rep3 0 rsil w=1u l=39.09u b=0
+xrep_4 rep3 rep4 0 rsil w=1u l=39.09u b=0
+xrep_5 rep4 rep5 0 rsil w=1u l=39.09u b=0
+xrep_6 rep5 rep6 0 rsil w=1u l=39.09u b=0
+xrep_7 rep6 rep7 0 rsil w=1u l=39.09u b=0
+xrep_8 rep7 0 0 rsil w=1u l=39.09u b=0
+
+* start-up copies
+* A drawn cell's devices are renumbered by extraction, so the start-up branch is read from
+* copies of xms1 and xms2 as the schematic connects them, driven by unity VCVSs to the
+* cell's start, mirror and cascode voltages. Their ammeters give the branch's current.
+einj inj_drive 0 xbias.mirror 0 1
+vinj inj_drive inj_drain 0
+einj_gate inj_gate 0 xbias.start 0 1
+xinj inj_drain inj_gate 0 0 sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+epull pull_drive 0 xbias.start 0 1
+vpull pull_drive pull_drain 0
+epull_gate pull_gate 0 xbias.cascode 0 1
+xpull pull_drain pull_gate vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * run temperature in kelvin
 btemp kelvin 0 v=temper+273.15
@@ -42,11 +62,9 @@ btemp kelvin 0 v=temper+273.15
 .ic v(xbias.collector)=0 v(xbias.emitter)=0 v(vbt)=0
 .ic v(xbias.vbs_diode)=0 v(vbs)=0
 
-* The start-up current is read from its devices' own ids, which holds while ptat is
-* simulated from its schematic.
 .save v(vcc) v(vbt) v(vbs) i(vcc) i(vcopyt) i(vcopys) v(rep) v(kelvin)
 .save v(xbias.base) v(xbias.collector) v(xbias.emitter) v(xbias.vbs_diode)
-.save @n.xbias.xms1.nsg13_hv_nmos[ids] @n.xbias.xms2.nsg13_hv_pmos[ids]
+.save v(xbias.start) i(vinj) i(vpull)
 
 .control
 * operating point
@@ -74,9 +92,11 @@ let lv_op = (v(vbt) + v(xbias.vbs_diode) + abs(v(vbt) - v(xbias.vbs_diode))) / 2
 tran 20n 30u uic
 let last = length(time) - 1
 let core_tran = i(vcopyt)
-let startup_tran = abs(@n.xbias.xms1.nsg13_hv_nmos[ids]) + abs(@n.xbias.xms2.nsg13_hv_pmos[ids])
+let startup_tran = abs(i(vinj)) + abs(i(vpull))
+let start_tran = v(xbias.start)
 let ref_ratio = core_tran[last] / 4 / $core_op
 let i_startup_ua = startup_tran[last] * 1e6
+let start_v = start_tran[last]
 
 * worst of operating point and ramp
 let vce_q1 = vecmax(v(xbias.base))
@@ -90,6 +110,7 @@ let lv_max_v = (lv_tran + op1.lv_op + abs(lv_tran - op1.lv_op)) / 2
 
 echo "ref_ratio = $&ref_ratio"
 echo "i_startup_ua = $&i_startup_ua"
+echo "start_v = $&start_v"
 echo "ptat_vs_theory = $&op1.ptat_vs_theory"
 echo "vbt_v = $&op1.vbt_v"
 echo "vbs_v = $&op1.vbs_v"
