@@ -88,3 +88,22 @@ def test_crossing_phase(instants, phase):
 def test_no_crossing_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.crossing_phase(np.array([]))
+
+
+DECK = "xcore in outp outn vsteerp vsteern vbt vbs vcc 0 core\nxol outp outn vsteerp vsteern vbt vcc 0 ocl\nxbias vbt vbs vcc 0 ptat\n"
+
+
+def test_netlist_names_the_extracted_cells():
+    cells = "* core, extracted by Magic\n.subckt core in\n.ends\n* ptat, extracted by Magic\n.subckt ptat vbt\n.ends\n.subckt ocl senp\n.ends\n"
+    assert datasheet.netlist_kind(DECK, cells) == "extracted core, ptat; ocl schematic"
+
+
+def test_netlist_all_extracted_or_none():
+    extracted = "".join(f"* {cell}, extracted by Magic\n" for cell in ("ocl", "core", "ptat"))
+    assert datasheet.netlist_kind(DECK, extracted) == "extracted core, ocl, ptat"
+    assert datasheet.netlist_kind(DECK, ".subckt core in\n.ends\n") == "schematic"
+
+
+def test_netlist_ignores_cells_the_deck_does_not_use():
+    cells = "* core, extracted by Magic\n* ocl, extracted by Magic\n"
+    assert datasheet.netlist_kind("xcore in outp outn a b c d vcc 0 core\n", cells) == "extracted core"
