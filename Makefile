@@ -27,12 +27,15 @@ model:
 # always rebuilt: it takes a second, and a planted fault patches the script in a copy
 layout:
 	$(PYTHON) -m layout.core $(GDS)
+	$(PYTHON) -m layout.ocl build/layout/ocl.gds
 
 rules: layout
 	$(PYTHON) -m layout.rules $(GDS)
+	$(PYTHON) -m layout.rules build/layout/ocl.gds
 
 signoff: layout
 	signoff run signoff/core.toml
+	signoff run signoff/ocl.toml
 	signoff run $(CONFIG)
 
 pending:

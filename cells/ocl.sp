@@ -26,8 +26,12 @@ xrinn senn gaten gnd rhigh w=1u l=14u b=0
 
 * input pair and cascodes
 xmtail source ptail vcc vcc sg13_hv_pmos w=5u l=2u ng=1 as=2p ad=2p ps=10.8u pd=10.8u $ 4.6 uA: loads, shift and 3 uA for the common-mode loop
-xmip drainn gatep source source sg13_lv_pmos w=40u l=4.8u ng=4 as=6p ad=4p ps=46u pd=42u $ 192 um2 for 0.16 mV Vt sigma, wide for weak inversion
-xmin drainp gaten source source sg13_lv_pmos w=40u l=4.8u ng=4 as=6p ad=4p ps=46u pd=42u
+* Each side is two units of a common-centroid quad, 2 x 20 um / 4.8 um: 192 um2 for 0.16 mV Vt
+* sigma, wide for weak inversion.
+xmipa drainn gatep source source sg13_lv_pmos w=20u l=4.8u ng=2 as=3p ad=2p ps=23u pd=21u
+xmipb drainn gatep source source sg13_lv_pmos w=20u l=4.8u ng=2 as=3p ad=2p ps=23u pd=21u
+xmina drainp gaten source source sg13_lv_pmos w=20u l=4.8u ng=2 as=3p ad=2p ps=23u pd=21u
+xminb drainp gaten source source sg13_lv_pmos w=20u l=4.8u ng=2 as=3p ad=2p ps=23u pd=21u
 xmcn vsteern cascode drainn drainn sg13_hv_pmos w=10u l=1u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ takes the output swing off the input pair
 xmcp vsteerp cascode drainp drainp sg13_hv_pmos w=10u l=1u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 
@@ -38,8 +42,12 @@ xmshifts shiftsink nbias gnd gnd sg13_lv_nmos w=0.3u l=20u ng=1 as=0.09p ad=0.09
 xmshiftc cascode vref shiftsink gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ shields xmshifts while nbias is still rising
 
 * loads
-xmlp vsteerp nbias gnd gnd sg13_lv_nmos w=4u l=80u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ wide against width mismatch, long for strong inversion
-xmln vsteern nbias gnd gnd sg13_lv_nmos w=4u l=80u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* Each load is two halves of 2 x 80 um in the mirror's rows, in the order p n n p: 4 um wide
+* against width mismatch, long for strong inversion.
+xmlpa vsteerp nbias gnd gnd sg13_lv_nmos w=2u l=80u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmlpb vsteerp nbias gnd gnd sg13_lv_nmos w=2u l=80u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmlna vsteern nbias gnd gnd sg13_lv_nmos w=2u l=80u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmlnb vsteern nbias gnd gnd sg13_lv_nmos w=2u l=80u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Common-mode feedback takes its current out of the pair's source node, so only the two
 * loads need to match. The resistor between each sensing pair's sources widens its linear
@@ -64,15 +72,18 @@ xmclp source vsteerp clampk gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2
 xmcln source vsteern clampk gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * integrating capacitors
-xcf1 vsteerp vsteern cap_cmim w=70u l=70u $ 7.4 pF each, floating for four times the differential value
-xcf2 vsteern vsteerp cap_cmim w=70u l=70u
+* Each is four units of 29.5 x 41.525 um (4900 um2, 7.4 pF), floating for four times the
+* differential value; the eight units alternate in a checkerboard, so each side has four
+* bottom plates.
+xcf1a vsteerp vsteern cap_cmim w=29.5u l=41.525u
+xcf1b vsteerp vsteern cap_cmim w=29.5u l=41.525u
+xcf1c vsteerp vsteern cap_cmim w=29.5u l=41.525u
+xcf1d vsteerp vsteern cap_cmim w=29.5u l=41.525u
+xcf2a vsteern vsteerp cap_cmim w=29.5u l=41.525u
+xcf2b vsteern vsteerp cap_cmim w=29.5u l=41.525u
+xcf2c vsteern vsteerp cap_cmim w=29.5u l=41.525u
+xcf2d vsteern vsteerp cap_cmim w=29.5u l=41.525u
 xcgp vsteerp gnd cap_cmim w=36u l=36u $ 1.9 pF for the common-mode loop
 xcgn vsteern gnd cap_cmim w=36u l=36u
-
-* wire loads
-cw_gatep gatep gnd 20f
-cw_gaten gaten gnd 20f
-cw_vsteerp vsteerp gnd 20f
-cw_vsteern vsteern gnd 20f
 
 .ends ocl

@@ -186,3 +186,26 @@ and capacitor deck with the same sweep showed that last point. The sweep now
 starts at 7 kHz with its stop just above 7 GHz, so its last point is 7 GHz. The input-referred
 noise of the extracted core at tt rose from 1.38 to 1.50 uA (``signoff sim signoff/rxfe.toml
 noise --corner tt``), against the 2 uA limit, because the density rises towards 7 GHz.
+
+Dummies of the input quad on a net of their own
+-----------------------------------------------
+
+The first LVS of the drawn ocl counted four sg13_lv_pmos in the layout against two in the
+schematic, and split ``source``. Each end of the input quad holds a one-finger dummy in both
+rows, with its gate bar tied on Metal1 to its outer strip. The outer strips of a pair were
+joined to each other but to nothing else, so each pair was a diode-connected pmos hanging
+from ``source``, which the schematic does not have. The well tie's Metal1 between the rows
+now runs out to both outer strips, so the gate, source, drain and body of every dummy sit on
+``source``. The dummies are off, and LVS drops them as shorted devices.
+
+The ocl's loop bench stopped without the core
+---------------------------------------------
+
+Under ``signoff/ocl.toml``, which lists the ocl alone, the ``stab`` deck stopped with "unknown
+subckt" on ``xcore``, so ``ocl_pm`` had no value at any corner. The deck instantiates the
+core and the bias cell, and a configuration supplies only the cells it lists. The ocl's
+configuration now runs ``benches/ocl_stab.sp``, which includes the core's and the ptat's
+files as plain subcircuits. It and the receiver's ``benches/stab.sp`` take their wiring,
+probes and measurements from one file, ``benches/stab_probe.inc``, so the two cannot drift
+apart. On the extracted ocl the phase margin is 87.4 deg at tt, 88.5 deg at ss_hot and
+85.5 deg at ff_cold.

@@ -3,8 +3,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-# The stab bench opens the loop between the ocl's outputs and the steered gates
+# The stab benches open the loop between the ocl's outputs and the steered gates
 OPENED = {"vsteerxp": "vsteerp", "vsteerxn": "vsteern"}
+PROBE = ROOT / "benches/stab_probe.inc"
+STAB_DECKS = ["benches/stab.sp", "benches/ocl_stab.sp"]
 
 
 def instances(path):
@@ -25,18 +27,25 @@ def closed(lines):
 
 
 def test_stab_wiring_matches_the_top():
-    assert closed(instances(ROOT / "benches/stab.sp")) == instances(ROOT / "cells/rxfe.sp")
+    assert closed(instances(PROBE)) == instances(ROOT / "cells/rxfe.sp")
 
 
 def test_stab_opens_both_steering_wires():
-    ocl = instances(ROOT / "benches/stab.sp")["xol"]
+    ocl = instances(PROBE)["xol"]
     assert "vsteerxp" in ocl and "vsteerxn" in ocl
 
 
+@pytest.mark.parametrize("deck", STAB_DECKS)
+def test_both_stab_decks_share_the_probe(deck):
+    lines = [line.split() for line in (ROOT / deck).read_text().lower().splitlines()[1:]]
+    assert [".include", "benches/stab_probe.inc"] in lines
+    assert not any(words and words[0].startswith("x") for words in lines)
+
+
 def test_a_drifted_line_is_seen(tmp_path):
-    drifted = tmp_path / "stab.sp"
-    text = (ROOT / "benches/stab.sp").read_text().replace("xbias vbt vbs vcc gnd ptat", "xbias vbt vbt vcc gnd ptat")
-    assert text != (ROOT / "benches/stab.sp").read_text()
+    drifted = tmp_path / "stab_probe.inc"
+    text = PROBE.read_text().replace("xbias vbt vbs vcc gnd ptat", "xbias vbt vbt vcc gnd ptat")
+    assert text != PROBE.read_text()
     drifted.write_text(text)
     assert closed(instances(drifted)) != instances(ROOT / "cells/rxfe.sp")
 
