@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rxfe.toml
-GDS := build/layout/core.gds
+CELLS := core ocl ptat rxfe
+GDS := $(CELLS:%=build/layout/%.gds)
 
 .PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet eye31 bathtub sensitivity overload-sweep clean
 
@@ -26,16 +27,19 @@ model:
 
 # always rebuilt: it takes a second, and a planted fault patches the script in a copy
 layout:
-	$(PYTHON) -m layout.core $(GDS)
+	$(PYTHON) -m layout.core build/layout/core.gds
+	$(PYTHON) -m layout.ocl build/layout/ocl.gds
 	$(PYTHON) -m layout.ptat build/layout/ptat.gds
+	$(PYTHON) -m layout.rxfe build/layout/rxfe.gds
 
 rules: layout
-	$(PYTHON) -m layout.rules $(GDS)
-	$(PYTHON) -m layout.rules build/layout/ptat.gds
+	for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds || exit 1; done
 
 signoff: layout
 	signoff run signoff/core.toml
+	signoff run signoff/ocl.toml
 	signoff run signoff/ptat.toml
+	signoff run signoff/rxfe_macro.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -77,7 +81,7 @@ datasheet: deps
 	PYTHONPATH=. $(PYTHON) doc/datasheet.py
 
 picture: layout
-	$(PYTHON) layout/picture.py $(GDS) doc/core_layout.png
+	for cell in $(CELLS); do $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build
