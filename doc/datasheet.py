@@ -438,7 +438,7 @@ def main(argv=None):
         ("Half swing for 0.5 mA steps", "swing_v", "swing_model_v", "V"),
     ]
     try:
-        model_lines = ["| Figure | Extracted core | Model | Unit |", "|---|---|---|---|"]
+        model_lines = ["| Figure | Extracted cells | Model | Unit |", "|---|---|---|---|"]
         model_lines += [f"| {label} | {number(figures[ours])} | {number(figures[theirs])} | {unit} |"
                         for label, ours, theirs, unit in model_rows]
         model_lines.append(f"| Bandwidth error (row model_bw) | | {number(figures['bw_err_pct'])} | % |")
