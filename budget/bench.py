@@ -9,8 +9,9 @@ from pathlib import Path
 
 from budget import check
 from budget.netlist import Deck, NetlistError, included_subcircuits, logical_lines, read_estimates
-from budget.sens import (CELL, ESTIMATES, SensError, cell_schematics, perturbed, read_toml, simulate, start_up)
+from budget.sens import CELL, ESTIMATES, cell_schematics, perturbed
 from budget.solve import LOSS
+from spice.run import SpiceError, read_toml, simulate, start_up
 
 FIGURE = "bw_ghz"
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -102,7 +103,7 @@ def run(environment, options, simulator=simulate):
         schematics = {cell: cell_schematics(settings, cell) for cell in cells}
         benches = [entry for entry in settings.get("bench", []) if entry.get("name") == options.bench]
         estimates = read_estimates(options.estimates)
-    except (SensError, NetlistError) as error:
+    except (SpiceError, NetlistError) as error:
         raise BenchError(str(error)) from None
     if options.cell not in schematics:
         raise BenchError(f"{options.config} lists no cell {options.cell}")
@@ -151,7 +152,7 @@ def run(environment, options, simulator=simulate):
     try:
         bw0 = simulator((folder / "schematic", schematic_text, init_folder, FIGURE))
         bw_sim = simulator((folder / "extracted", extracted_text, init_folder, FIGURE))
-    except SensError as error:
+    except SpiceError as error:
         raise BenchError(str(error)) from None
 
     # Prediction from the extracted capacitance

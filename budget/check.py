@@ -9,9 +9,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from budget.netlist import Deck, NetlistError, canonical_net, element_nets, read_estimates, spice_number
-from budget.sens import (CELL, ESTIMATES, SensError, bench_schematics, cell_schematics, input_digest, read_toml,
-                         recorded_digest, sensitivity_corners)
+from budget.sens import (CELL, ESTIMATES, bench_schematics, cell_schematics, input_digest, recorded_digest,
+                         sensitivity_corners)
 from budget.solve import SolveError, read_sensitivities
+from spice.run import SpiceError, read_toml
 
 # The steering nets carry the offset loop's integrating capacitors, so like the supplies and
 # the bias lines they are AC ground for the signal path.
@@ -252,7 +253,7 @@ def current_sens(config, bench, limits, estimates, sens):
         corners = sensitivity_corners(read_toml(limits))
         today = input_digest(bench_schematics(config, bench), estimates, corners)
         recorded = recorded_digest(sens)
-    except SensError as error:
+    except SpiceError as error:
         raise CheckError(str(error)) from None
     if recorded != today:
         raise CheckError(f"{sens} is stale: it records digest {recorded}, the schematics, estimates and corners "
@@ -263,7 +264,7 @@ def current_sens(config, bench, limits, estimates, sens):
 def core_schematics(config, cell=CELL):
     try:
         return cell_schematics(read_toml(config), cell)
-    except SensError as error:
+    except SpiceError as error:
         raise CheckError(str(error)) from None
 
 

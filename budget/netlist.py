@@ -9,6 +9,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from spice.run import locate
+
 GLOBAL_NODES = {"0", "gnd"}
 PREFIX = "cw_"
 MAX_FARADS = 1e-9
@@ -449,17 +451,6 @@ def read_estimates(path):
     if not found:
         raise NetlistError(f"{path} holds no estimate")
     return found
-
-
-def locate(including, name, search=()):
-    """An included file: absolute, beside the including file, or in a search folder (ngspice's sourcepath)."""
-    target = Path(name)
-    if target.is_absolute():
-        return target
-    for folder in (Path(including).parent, *search):
-        if (folder / target).is_file():
-            return folder / target
-    return Path(including).parent / target
 
 
 def library_subcircuits(path, section, where):

@@ -4,18 +4,17 @@ Transformation for IC Physical Design", section III."""
 import argparse
 import csv
 import hashlib
-import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from budget.netlist import Deck, NetlistError, locate, logical_lines, one_per_net, read_estimates
+from budget.netlist import Deck, NetlistError, logical_lines, one_per_net, read_estimates
+from spice.run import SpiceError, absolute_includes, locate, read_toml, simulate, start_up
 
 MAX_JOBS = 6
 ESTIMATES = "budget/estimates.csv"
@@ -27,13 +26,7 @@ DIGEST = re.compile(r"\bdigest ([0-9a-f]{16})\b")
 FIELDS = ["variable", "corner", "node_a", "node_b", "estimate_ff", "bw0_ghz", "bw1_ghz", "bw2_ghz",
           "secant1_ghz_per_ff", "secant2_ghz_per_ff", "s_ghz_per_ff", "residual_ghz_per_ff", "insensitive"]
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
-FAILED_MEASURE = re.compile(r"^\s*\.?meas(ure)?\s.*failed|^\s*error: measure", re.I | re.M)
-
-
-class SensError(Exception):
+class SensError(SpiceError):
     pass
 
 
@@ -48,14 +41,6 @@ class Fit:
 
 # Corners
 
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SensError(f"cannot read {path}: {error}") from None
-
-
 def sensitivity_corners(limits):
     """The typical corner and the slow corner at the highest temperature, as the limits name them."""
     corners = limits.get("corner", [])
@@ -69,23 +54,6 @@ def sensitivity_corners(limits):
 
 # Decks and runs
 
-def start_up(init_text):
-    """ngspice start-up lines, always one thread per run."""
-    lines = [line for line in init_text.splitlines() if not re.match(r"\s*set\s+num_threads\b", line)]
-    return "\n".join(["set num_threads=1", *lines]) + "\n"
-
-
-def absolute_includes(text, folder, search=()):
-    def fix(match):
-        keyword, name, rest = match[1], match[2], match[3]
-        bare = name.strip("\"'")
-        if Path(bare).is_absolute():
-            return match[0]
-        return f"{keyword} {locate(Path(folder) / 'deck', bare, search).resolve()}{rest}"
-
-    return re.sub(r"(?im)^(\s*\.(?:include|inc|lib))\s+(\S+)(.*)$", fix, text)
-
-
 def perturbed(deck_text, folder, variable=None, farads=0.0, search=(), applied=()):
     """The deck with relative includes made absolute, the estimates applied and, for a variable,
     the added capacitor, all after the title."""
@@ -97,47 +65,6 @@ def perturbed(deck_text, folder, variable=None, farads=0.0, search=(), applied=(
         added.append(f"{ADDED} {node_a} {node_b} {farads:.9e}")
     lines[1:1] = added
     return "\n".join(lines)
-
-
-def figure_of(text, figure, where):
-    problems = [line.strip() for line in text.splitlines() if ERROR.search(line)]
-    if problems:
-        raise SensError(f"ngspice failed in {where}: {problems[0][:160]}")
-    if FAILED_MEASURE.search(text):
-        raise SensError(f"a measure failed in {where}: {FAILED_MEASURE.search(text)[0].strip()[:160]}")
-    found = re.findall(rf"(?im)^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise SensError(f"{where} printed no '{figure} = number'")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise SensError(f"{where} printed {figure} = {found[-1]!r}, not a number") from None
-    if not math.isfinite(value):
-        raise SensError(f"{where} printed {figure} = {value}")
-    return value
-
-
-def run_deck(folder, text, init_folder):
-    """One ngspice run of the deck in its own folder, with the start-up file of init_folder; its output."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init_folder).resolve()), OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SensError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise SensError(f"ngspice exited with {done.returncode} in {folder / 'run.log'}")
-    return output
-
-
-def simulate(job):
-    folder, text, init_folder, figure = job
-    return figure_of(run_deck(folder, text, init_folder), figure, Path(folder).resolve() / "run.log")
 
 
 def fit(estimate_ff, bw0, bw1, bw2):
@@ -366,7 +293,7 @@ def main(argv=None):
                                        search=[Path.cwd()], estimates=estimates, cell=options.cell)
             source = f"bench {options.bench} of {options.config} at {', '.join(corners)}, schematic, estimates {table}"
         write_csv(options.out, rows, source, digest)
-    except SensError as error:
+    except SpiceError as error:
         print(f"budget.sens: {error}", file=sys.stderr)
         return 1
 

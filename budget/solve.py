@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import linprog
 
-from budget.sens import SensError, read_toml, sensitivity_corners
+from budget.sens import sensitivity_corners
+from spice.run import SpiceError, read_toml
 
 # Only losses count (a positive sensitivity earns no credit): 15 % of the bandwidth at each
 # corner, and the slow-hot prediction 5 % above the bw row's minimum.
@@ -196,7 +197,7 @@ def main(argv=None):
         table, baseline = read_sensitivities(options.sens, corners)
         bounds, fraction, predicted = solve(table, baseline, corners, floor_corner, floor_ghz)
         write_bounds(options.out, table, bounds, corners, f"from {options.sens}")
-    except (SolveError, SensError) as error:
+    except (SolveError, SpiceError) as error:
         print(f"budget.solve: {error}", file=sys.stderr)
         return 1
 

@@ -12,9 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from budget.sens import SensError, read_toml
 from measure import eye
 from model import fit
+from spice.run import SpiceError, read_toml
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CONFIG = "signoff/rxfe.toml"
@@ -46,7 +46,7 @@ def read_rows(config):
         seen.add(path)
         try:
             data = read_toml(path)
-        except SensError as error:
+        except SpiceError as error:
             raise DatasheetError(str(error)) from None
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:

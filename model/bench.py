@@ -10,9 +10,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from budget.sens import SensError, absolute_includes, figure_of, run_deck, start_up
 from measure import noise
 from model import fit
+from spice.run import SpiceError, absolute_includes, figure_of, run_deck, start_up
 
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 SOURCE = "model/rxfe.va"
@@ -38,7 +38,7 @@ class BenchError(Exception):
 def figures_of(text, names, where):
     try:
         return {name: figure_of(text, name, where) for name in names}
-    except SensError as error:
+    except SpiceError as error:
         raise BenchError(str(error)) from None
 
 
@@ -84,7 +84,7 @@ def deck(path, circuit, title, osdi=None):
 def simulate(job):
     try:
         return run_deck(*job)
-    except SensError as error:
+    except SpiceError as error:
         raise BenchError(str(error)) from None
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from budget import bench
-from budget.sens import SensError
+from spice.run import SpiceError
 from test_budget_check import BOUNDS, CONFIG, ESTIMATES, LIMITS, write_sens
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,7 +103,7 @@ def test_no_extraction_at_all_fails(tmp_path, capsys):
 
 
 def test_a_failed_simulation_fails_the_bench(tmp_path, capsys):
-    code, printed, err, _ = run_bench(tmp_path, capsys, {"schematic": 10.0, "extracted": SensError("ngspice exited with 1")})
+    code, printed, err, _ = run_bench(tmp_path, capsys, {"schematic": 10.0, "extracted": SpiceError("ngspice exited with 1")})
     assert code != 0 and printed == {}
     assert "ngspice exited with 1" in err
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from budget.netlist import NetlistError, one_per_net, read_estimates, variables
-from budget.sens import SensError, fit, read_toml, measure_corner, perturbed, sensitivity_corners
+from budget.sens import SensError, fit, measure_corner, perturbed, sensitivity_corners
+from spice.run import SpiceError, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -137,7 +138,7 @@ def test_added_capacitor_goes_after_the_title_and_includes_become_absolute(tmp_p
 @pytest.mark.parametrize("deck, words", [("ladder_short_sweep.sp", "Error: measure  bw"),
                                          ("ladder_silent.sp", "printed no 'bw_ghz = number'")])
 def test_failed_run_is_an_error(tmp_path, deck, words):
-    with pytest.raises(SensError, match=None) as raised:
+    with pytest.raises(SpiceError, match=None) as raised:
         measure_corner(CASES / deck, "tt", tmp_path, jobs=2)
     assert words in str(raised.value)
 

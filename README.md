@@ -250,6 +250,7 @@ transients is an estimate from `.noise`.
 | `measure/` | PRBS stimulus, eye and noise-share measurements (bench post scripts), the records' measurements |
 | `model/` | the Verilog-A model, its bench and fitting code, the model's decks |
 | `budget/` | estimates, sensitivities, bounds, budget-check and the budget bench |
+| `spice/` | the ngspice runner and figure reader, and the TOML reader, shared by the budget, the model bench, the records and the datasheet |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `records/` | configurations and decks of the runs outside CI (crossings, operating point) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
