@@ -1,5 +1,6 @@
 rxfe ac: differential transimpedance, bandwidth, TIA peaking and the offset loop's low corner
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

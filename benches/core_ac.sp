@@ -2,6 +2,7 @@ rxfe core_ac: bandwidth of the drawn core, loaded by the offset loop and the bia
 .include cells/ocl.sp
 .include cells/ptat.sp
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

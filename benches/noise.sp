@@ -1,5 +1,6 @@
 rxfe noise: input-referred noise current to 7 GHz
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

@@ -1,5 +1,6 @@
 rxfe offset: differential output offset after cancellation
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

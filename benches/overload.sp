@@ -1,5 +1,6 @@
 rxfe overload: 10 Gb/s PRBS7 at 1 mApp about 0.5 mA
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

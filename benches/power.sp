@@ -1,5 +1,6 @@
 rxfe power: mean supply current in the dark
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

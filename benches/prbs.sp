@@ -1,5 +1,6 @@
 rxfe prbs: 10 Gb/s PRBS7 at 20 uApp about 10 uA
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

@@ -11,6 +11,9 @@ xcore in outp outn vsteerp vsteern vbt vbs vcc gnd core
 xol outp outn vsteerxp vsteerxn vbt vcc gnd ocl
 xbias vbt vbs vcc gnd ptat
 
+* The top wires' steering loads land on the core's side of the probes.
+.include cells/rxfe_wires.sp
+
 * probes
 vprobep vsteerxp vsteerp dc 0 ac 0
 vproben vsteerxn vsteern dc 0 ac 0

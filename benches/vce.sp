@@ -1,5 +1,6 @@
 rxfe vce: largest HBT collector-emitter voltage, operating point and one PRBS7 period
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

@@ -1,4 +1,4 @@
-"""The budget bench: the extracted core's bandwidth against the schematic with its estimates, and
+"""The budget bench: the extracted cells' bandwidth against the schematic with its estimates, and
 against the bandwidth that budget-check predicts."""
 
 import argparse
@@ -9,7 +9,7 @@ from pathlib import Path
 
 from budget import check
 from budget.netlist import Deck, NetlistError, included_subcircuits, logical_lines, read_estimates
-from budget.sens import CELL, ESTIMATES, cell_schematics, perturbed
+from budget.sens import ESTIMATES, cell_schematics, perturbed
 from budget.solve import LOSS
 from spice.run import SpiceError, read_toml, simulate, start_up
 
@@ -65,14 +65,16 @@ def defines(path, cell):
         raise BenchError(str(error)) from None
 
 
-def is_flat(path, cell):
-    """True for an extracted cell: none of its instances is a subcircuit of the same file."""
+def is_extracted(path, cell):
+    """True for an extracted cell: its body holds parasitic capacitors (capacitor cards that are
+    not cw_ wire loads) and no instance of a subcircuit of the same file. A schematic of kit
+    devices alone, such as the ocl's, is flat too but holds no such capacitor."""
     try:
         names = set(included_subcircuits(path, "netlist"))
         cards = logical_lines(path, title=False)
     except NetlistError as error:
         raise BenchError(str(error)) from None
-    inside, flat = False, True
+    inside, flat, parasitic = False, True, False
     for _, text in cards:
         words = text.lower().split()
         if words[0] == ".subckt":
@@ -82,7 +84,34 @@ def is_flat(path, cell):
         elif inside and words[0].startswith("x"):
             positional = [word for word in words[1:] if "=" not in word]
             flat = flat and not (positional and positional[-1] in names)
-    return flat
+        elif inside and words[0].startswith("c") and not words[0].startswith("cw_"):
+            parasitic = True
+    return flat and parasitic
+
+
+def sources(netlist, cells, required, pattern):
+    """Where the extracted deck takes each cell from: 'extracted' (so in signoff's netlist),
+    'copy' (the netlist's copy of its schematic), a path (an extraction on disk, for a required
+    cell that signoff gave as its schematic) or 'schematic' (the configuration's files). Once a
+    required cell comes from disk, signoff's netlist is left out whole, so that no cell is
+    defined twice."""
+    for cell in required:
+        if cell not in cells:
+            raise BenchError(f"the configuration lists no cell {cell}")
+        if not defines(netlist, cell):
+            raise BenchError(f"{netlist} defines no {cell}")
+    if all(is_extracted(netlist, cell) for cell in required):
+        return {cell: ("extracted" if is_extracted(netlist, cell) else "copy") if defines(netlist, cell)
+                else "schematic" for cell in cells}
+
+    found = {cell: "schematic" for cell in cells}
+    for cell in required:
+        path = Path(pattern.replace("{cell}", cell))
+        if not path.is_file():
+            raise BenchError(f"{netlist} holds the schematic of {cell} and {path} is missing: "
+                             f"the budget bench needs the extracted {cell}")
+        found[cell] = path
+    return found
 
 
 def run(environment, options, simulator=simulate):
@@ -105,23 +134,19 @@ def run(environment, options, simulator=simulate):
         estimates = read_estimates(options.estimates)
     except (SpiceError, NetlistError) as error:
         raise BenchError(str(error)) from None
-    if options.cell not in schematics:
-        raise BenchError(f"{options.config} lists no cell {options.cell}")
     if not benches or "deck" not in benches[0]:
         raise BenchError(f"{options.config} has no bench {options.bench} with a deck")
     ac_path = Path(benches[0]["deck"])
 
-    # The core as signoff gives it once drawn, else the extraction on disk
-    if not defines(netlist, options.cell):
-        raise BenchError(f"{netlist} defines no {options.cell}")
-    extracted = netlist if is_flat(netlist, options.cell) else Path(options.extracted)
-    if not extracted.is_file():
-        raise BenchError(f"{netlist} holds the schematic of {options.cell} and {extracted} is missing: "
-                         f"the budget bench needs the extracted {options.cell}")
-    others = [path for cell, files in schematics.items() if cell != options.cell for path in files]
-    if extracted == netlist:
-        others = [path for cell, files in schematics.items() if cell != options.cell and not defines(netlist, cell)
-                  for path in files]
+    # Each cell extracted where signoff gives it so, the required ones at least
+    found = sources(netlist, cells, options.cell, options.extracted)
+    extractions = {cell: netlist if source == "extracted" else source for cell, source in found.items()
+                   if source not in ("copy", "schematic")}
+    from_schematic = [path for cell, source in found.items() if source == "schematic" for path in schematics[cell]]
+    if "extracted" in found.values():
+        given = [netlist]
+    else:
+        given = list(extractions.values())
 
     folder.mkdir(parents=True, exist_ok=True)
     init_folder = folder / "init"
@@ -130,24 +155,24 @@ def run(environment, options, simulator=simulate):
     (init_folder / ".spiceinit").write_text(start_up(user_init.read_text() if user_init.is_file() else ""))
 
     # Schematic with the estimates
-    (folder / "schematic.spice").write_text(stripped_cells([path for files in schematics.values() for path in files]))
+    every = list(dict.fromkeys(path for files in schematics.values() for path in files))
+    (folder / "schematic.spice").write_text(stripped_cells(every))
     base = folder / "schematic" / "deck.sp"
     base.parent.mkdir(exist_ok=True)
     base.write_text(ac_deck(header, [folder / "schematic.spice"], ac_path, f"budget at {corner}: schematic with estimates"))
     try:
-        applied = [variable for variable in Deck(base, search=[Path.cwd()]).variables(estimates, options.cell)
-                   if variable.applied]
+        deck = Deck(base, search=[Path.cwd()])
+        applied = [load for load in deck.loads(estimates) if load.applied]
     except NetlistError as error:
         raise BenchError(str(error)) from None
-    if not applied:
-        raise BenchError(f"the ac deck holds no instance of {options.cell} for the estimates")
     schematic_text = perturbed(base.read_text(), ac_path.parent, search=[Path.cwd()], applied=applied)
 
-    # Extracted core beside the other cells' schematics
-    (folder / "others.spice").write_text(stripped_cells(others))
-    extracted_text = perturbed(ac_deck(header, [extracted, folder / "others.spice"], ac_path,
-                                       f"budget at {corner}: extracted {options.cell}"), ac_path.parent,
-                               search=[Path.cwd()])
+    # Extracted cells beside the others' schematics, which keep their estimates
+    (folder / "others.spice").write_text(stripped_cells(list(dict.fromkeys(from_schematic))))
+    kept = [load for load in applied if load.cell not in extractions]
+    extracted_text = perturbed(ac_deck(header, [*given, folder / "others.spice"], ac_path,
+                                       f"budget at {corner}: extracted {', '.join(extractions)}"), ac_path.parent,
+                               search=[Path.cwd()], applied=kept)
 
     try:
         bw0 = simulator((folder / "schematic", schematic_text, init_folder, FIGURE))
@@ -161,8 +186,7 @@ def run(environment, options, simulator=simulate):
                                      options.sens)
         if corner not in corners:
             raise BenchError(f"{options.sens} has no sensitivities at {corner}")
-        report = check.check(extracted, options.instance, options.estimates, schematics[options.cell], options.sens,
-                             options.bounds, [corner], options.cell)
+        report = check.check(deck, estimates, extractions, None, options.sens, options.bounds, [corner])
     except check.CheckError as error:
         raise BenchError(str(error)) from None
     change = report.predicted[corner] - report.baseline[corner]
@@ -177,10 +201,12 @@ def main(argv=None, environment=None, simulator=simulate):
     parser.add_argument("--estimates", default=ESTIMATES)
     parser.add_argument("--sens", default="budget/sens.csv")
     parser.add_argument("--bounds", default="budget/bounds.csv")
-    parser.add_argument("--extracted", default=check.NETLIST)
-    parser.add_argument("--instance", default=check.INSTANCE)
-    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--extracted", default=check.EXTRACTED,
+                        help="where a required cell's extraction lies when signoff gives its schematic ({cell} is its name)")
+    parser.add_argument("--cell", action="append",
+                        help=f"a cell that must be extracted (repeat for each; default {check.SIGNAL_CELL})")
     options = parser.parse_args(argv)
+    options.cell = options.cell or [check.SIGNAL_CELL]
 
     try:
         bw0, bw_sim, bw_pred, report = run(os.environ if environment is None else environment, options, simulator)
@@ -195,12 +221,12 @@ def main(argv=None, environment=None, simulator=simulate):
         print(f"{name} = {value:.4g}")
     print(f"nets_over = {len(report.over)}")
     print(f"input_couplings = {len(report.on_input)}")
-    for load in report.over:
-        print(f"over its bound: {load.label} ({load.variable}) {load.extracted_ff:.4g} fF, bound {load.bound_ff:.4g} fF",
-              file=sys.stderr)
+    for reading in report.over:
+        print(f"over its bound: {reading.label} ({reading.name}, in {reading.cell}) {reading.extracted_ff:.4g} fF, "
+              f"bound {reading.bound_ff:.4g} fF", file=sys.stderr)
     # The bench measures; budget-check is what fails on these
-    for pair, value in report.on_input:
-        print(f"unbudgeted coupling on the input: {'/'.join(pair)} {value:.4g} fF", file=sys.stderr)
+    for cell, pair, value in report.on_input:
+        print(f"unbudgeted coupling on the input: {'/'.join(pair)} {value:.4g} fF ({cell})", file=sys.stderr)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Extracted wire loads of the core against their bounds, and the bandwidth they predict."""
+"""Extracted wire loads against their bounds, and the bandwidth they predict."""
 
 import argparse
 import csv
@@ -8,9 +8,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from budget.netlist import Deck, NetlistError, canonical_net, element_nets, read_estimates, spice_number
-from budget.sens import (CELL, ESTIMATES, bench_schematics, cell_schematics, input_digest, recorded_digest,
-                         sensitivity_corners)
+from budget.netlist import Deck, NetlistError, canonical_net, element_nets, one_per_net, read_estimates, spice_number
+from budget.sens import ESTIMATES, bench_schematics, cell_schematics, input_digest, recorded_digest, sensitivity_corners
 from budget.solve import SolveError, read_sensitivities
 from spice.run import SpiceError, read_toml
 
@@ -19,8 +18,9 @@ from spice.run import SpiceError, read_toml
 QUIET = frozenset({"gnd", "vcc", "vbt", "vbs", "vsteerp", "vsteern"})
 INPUT = "in"
 LISTED_FF = 0.1
-NETLIST = "build/extracted/core.spice"
-INSTANCE = "xcore"
+SIGNAL_CELL = "core"
+MACRO_CELL = "rxfe"
+EXTRACTED = "build/extracted/{cell}.spice"
 
 
 class CheckError(Exception):
@@ -30,16 +30,30 @@ class CheckError(Exception):
 @dataclass
 class Extraction:
     path: Path
+    cell: str
     ports: list
     nets: set = field(default_factory=set)
     ground: dict = field(default_factory=lambda: defaultdict(float))
     coupling: dict = field(default_factory=lambda: defaultdict(float))
+    whole: dict = field(default_factory=lambda: defaultdict(float))
     floating: dict = field(default_factory=lambda: defaultdict(float))
+
+    def load(self, nets):
+        """A signal net's ground load (its capacitance to the quiet nets), a quiet net's whole
+        capacitance, or a pair's coupling."""
+        if len(nets) == 2:
+            return self.coupling.get(tuple(sorted(nets)), 0.0)
+        table = self.whole if nets[0] in QUIET else self.ground
+        return table.get(nets[0], 0.0)
 
 
 @dataclass
-class Load:
+class Reading:
+    """One load read in a cell's extraction against its share of the bound, or one whole variable
+    read in the macro's extraction against all of it."""
     variable: str
+    name: str
+    cell: str
     nets: tuple
     estimate_ff: float
     extracted_ff: float
@@ -60,24 +74,29 @@ class Load:
 
 @dataclass
 class Report:
-    loads: list
+    readings: list
     unbudgeted: list
-    floating: dict
+    floating: list
     baseline: dict
     predicted: dict
 
     @property
     def over(self):
-        return [load for load in self.loads if load.over]
+        return [reading for reading in self.readings if reading.over]
 
     @property
     def on_input(self):
-        return [(pair, farads) for pair, farads in self.unbudgeted if INPUT in pair]
+        return [(cell, pair, farads) for cell, pair, farads in self.unbudgeted if INPUT in pair]
 
 
 def extracted_name(net):
     """A schematic net as the flat extraction names it: xtp.xs.e becomes xtp_xs_e."""
     return net.replace(".", "_")
+
+
+def macro_name(node):
+    """A node of the bench's flattening as the macro's extraction names it: ground is its port gnd."""
+    return "gnd" if node == "0" else extracted_name(node)
 
 
 # Extracted netlist
@@ -112,7 +131,7 @@ def read_extracted(path, cell, known):
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
             if extraction is not None:
                 raise CheckError(f"{where}: a second .subckt {cell}")
-            extraction, inside = Extraction(path, words[2:]), True
+            extraction, inside = Extraction(path, cell, words[2:]), True
             extraction.nets.update(words[2:])
         elif not inside:
             continue
@@ -154,9 +173,12 @@ def add_capacitor(extraction, words, where, known):
     if unknown:
         for net in unknown:
             extraction.floating[net] += femtofarads
-    elif net_a in QUIET and net_b in QUIET:
         return
-    elif net_a in QUIET or net_b in QUIET:
+    extraction.whole[net_a] += femtofarads
+    extraction.whole[net_b] += femtofarads
+    if net_a in QUIET and net_b in QUIET:
+        return
+    if net_a in QUIET or net_b in QUIET:
         extraction.ground[net_b if net_a in QUIET else net_a] += femtofarads
     else:
         extraction.coupling[tuple(sorted((net_a, net_b)))] += femtofarads
@@ -181,70 +203,152 @@ def read_bounds(path):
     return bounds
 
 
-def core_map(estimates, schematic, cell, instance, extraction):
-    """Each row of the estimates table as its extracted net or pair, one to one."""
-    names = schematic.aliases(cell)
-    mapped, taken = [], {}
-    for estimate in estimates:
+def leaf_nets(deck, cell, rows, extraction):
+    """Each row of a cell's estimates as its extracted net or pair, one to one."""
+    names = deck.aliases(cell)
+    mapped, taken = {}, {}
+    for estimate in rows:
         nets = []
         for net in estimate.nets[:2 if estimate.coupling else 1]:
             try:
                 canonical = canonical_net(names, net, cell, estimate.where)
             except NetlistError as error:
                 raise CheckError(str(error)) from None
-            if canonical in QUIET:
-                raise CheckError(f"{estimate.where}: net {net} is AC ground here and can carry no budget variable")
+            if estimate.coupling and canonical in QUIET:
+                raise CheckError(f"{estimate.where}: net {net} is AC ground here, so a coupling to it is the other "
+                                 f"net's ground load; estimate it there")
             extracted = extracted_name(canonical)
             if extracted not in extraction.nets:
                 raise CheckError(f"net {net} of the estimates table (extracted name {extracted}) is not in "
                                  f"{extraction.path}")
             nets.append(extracted)
         key = frozenset(nets)
-        variable = f"{instance}.{estimate.key}"
         if key in taken:
-            raise CheckError(f"{taken[key]} and {variable} both map to {'/'.join(nets)}; one variable per net or pair")
-        taken[key] = variable
-        mapped.append((variable, tuple(nets), estimate))
+            raise CheckError(f"{taken[key]} and {estimate.where} both map to {'/'.join(nets)} in {cell}; "
+                             f"one variable per net or pair")
+        taken[key] = estimate.where
+        mapped[estimate.where] = tuple(nets)
     return mapped
 
 
-def check(netlist, instance, estimates_path, schematic_files, sens, bounds_path, corners, cell=CELL):
-    """The report of one extracted cell against the budget. sens must already be known to be current."""
+def macro_nets(variables, extraction):
+    """Each variable as its net or pair in the macro's extraction, one to one."""
+    mapped, taken = {}, {}
+    for variable in variables:
+        nets = tuple(macro_name(node) for node in variable.nodes if node != "0")
+        for node, net in zip([node for node in variable.nodes if node != "0"], nets):
+            if net not in extraction.nets:
+                raise CheckError(f"net {node} of {variable.name} (extracted name {net}) is not in {extraction.path}")
+        if len(nets) == 2 and set(nets) & QUIET:
+            raise CheckError(f"{variable.name} couples {'/'.join(nets)}, and a net that is AC ground can carry "
+                             f"no coupling variable")
+        key = frozenset(nets)
+        if key in taken:
+            raise CheckError(f"{taken[key]} and {variable.name} both map to {'/'.join(nets)} in {extraction.path}; "
+                             f"one variable per net or pair")
+        taken[key] = variable.name
+        mapped[variable.name] = nets
+    return mapped
+
+
+def signal_nets(deck, cell, extraction):
+    """The extraction's nets on the signal path: every net of the signal cell, and the nets of
+    other cells that their instances join to it."""
+    path_nodes = deck.flattened(SIGNAL_CELL) - {"0"}
+    if cell == MACRO_CELL:
+        found = {macro_name(node) for node in path_nodes}
+    elif cell == SIGNAL_CELL:
+        found = set(extraction.nets)
+    else:
+        found = {port for _, model, ports in deck.instances if model == cell
+                 for port, node in ports.items() if node in path_nodes}
+    return found - QUIET
+
+
+def unbudgeted(extraction, budgeted, signal):
+    return sorted(((extraction.cell, pair, value) for pair, value in extraction.coupling.items()
+                   if pair not in budgeted and value > LISTED_FF and set(pair) & signal), key=lambda item: -item[2])
+
+
+def check(deck, estimates, extractions, macro, sens, bounds_path, corners):
+    """The report of the extracted cells ({cell: path}) and of the macro's extraction (a path, or
+    None) against the budget. deck flattens the schematics with the loads; sens must already be
+    known to be current. Without the macro, a load outside every given extraction keeps its
+    estimate in the prediction."""
     try:
-        estimates = read_estimates(estimates_path)
-        schematic = Deck.of_cells(schematic_files)
-        known = {extracted_name(net) for net in set(schematic.aliases(cell).values())}
+        loads = deck.loads(estimates)
+        variables = one_per_net(loads)
     except NetlistError as error:
         raise CheckError(str(error)) from None
-    extraction = read_extracted(netlist, cell, known)
-    mapped = core_map(estimates, schematic, cell, instance, extraction)
     bounds = read_bounds(bounds_path)
     try:
         table, baseline = read_sensitivities(sens, corners)
     except SolveError as error:
         raise CheckError(str(error)) from None
 
-    loads = []
-    for variable, nets, estimate in mapped:
-        if variable not in bounds:
-            raise CheckError(f"{bounds_path} has no bound for {variable}; run make budget")
-        if variable not in table:
-            raise CheckError(f"{sens} has no sensitivity for {variable}; run make sens")
-        measured = extraction.coupling.get(tuple(sorted(nets)), 0.0) if len(nets) == 2 else \
-            extraction.ground.get(nets[0], 0.0)
-        loads.append(Load(variable, nets, estimate.femtofarads, measured, bounds[variable]))
+    names = {variable.name for variable in variables}
+    for variable in variables:
+        if variable.name not in table:
+            raise CheckError(f"{sens} has no sensitivity for {variable.name}; run make sens")
+        if variable.name not in bounds:
+            raise CheckError(f"{bounds_path} has no bound for {variable.name}; run make budget")
+        if not math.isclose(table[variable.name]["estimate"], variable.femtofarads, rel_tol=1e-5):
+            raise CheckError(f"{sens} gives {variable.name} {table[variable.name]['estimate']:.6g} fF, the "
+                             f"estimates {variable.femtofarads:.6g} fF today; run make sens")
+    extra = sorted(set(table) - names)
+    if extra:
+        raise CheckError(f"{sens} holds {', '.join(extra)}, which the schematics do not; run make sens")
 
-    budgeted = {tuple(sorted(load.nets)) for load in loads if load.coupling}
-    unbudgeted = sorted(((pair, value) for pair, value in extraction.coupling.items()
-                         if pair not in budgeted and value > LISTED_FF), key=lambda item: -item[1])
+    readings, listed, floating = [], [], []
+    extracted = {}
 
-    # Loads outside the cell, such as the ocl's, keep their estimates once the core is extracted
+    # Each load in its own cell's extraction, against its share of the variable's bound
+    for cell, path in extractions.items():
+        rows = [estimate for estimate in estimates if estimate.cell == cell]
+        try:
+            known = {extracted_name(net) for net in set(deck.aliases(cell).values())}
+        except NetlistError as error:
+            raise CheckError(str(error)) from None
+        extraction = read_extracted(path, cell, known)
+        nets = leaf_nets(deck, cell, rows, extraction)
+        for variable in variables:
+            for load in variable.loads:
+                if load.cell != cell:
+                    continue
+                measured = extraction.load(nets[load.where])
+                share = load.femtofarads / variable.femtofarads
+                readings.append(Reading(variable.name, load.name, cell, nets[load.where], load.femtofarads,
+                                        measured, bounds[variable.name] * share))
+                extracted[load.name] = measured
+        budgeted = {tuple(sorted(pair)) for pair in nets.values() if len(pair) == 2}
+        listed += unbudgeted(extraction, budgeted, signal_nets(deck, cell, extraction))
+        floating += [(cell, net, value) for net, value in sorted(extraction.floating.items())]
+
+    # Each variable whole in the macro
+    whole = {}
+    if macro is not None:
+        known = {macro_name(node) for node in deck.nodes}
+        extraction = read_extracted(macro, MACRO_CELL, known)
+        nets = macro_nets(variables, extraction)
+        for variable in variables:
+            whole[variable.name] = extraction.load(nets[variable.name])
+            readings.append(Reading(variable.name, variable.name, MACRO_CELL, nets[variable.name],
+                                    variable.femtofarads, whole[variable.name], bounds[variable.name]))
+        budgeted = {tuple(sorted(pair)) for pair in nets.values() if len(pair) == 2}
+        listed += unbudgeted(extraction, budgeted, signal_nets(deck, MACRO_CELL, extraction))
+        floating += [(MACRO_CELL, net, value) for net, value in sorted(extraction.floating.items())]
+
     predicted = {}
     for corner in corners:
-        change = sum(table[load.variable]["s"][corner] * (load.extracted_ff - table[load.variable]["estimate"])
-                     for load in loads)
+        change = 0.0
+        for variable in variables:
+            if variable.name in whole:
+                measured = whole[variable.name]
+            else:
+                measured = sum(extracted.get(load.name, load.femtofarads) for load in variable.loads)
+            change += table[variable.name]["s"][corner] * (measured - table[variable.name]["estimate"])
         predicted[corner] = baseline[corner] + change
-    return Report(loads, unbudgeted, dict(extraction.floating), baseline, predicted)
+    return Report(readings, listed, floating, baseline, predicted)
 
 
 def current_sens(config, bench, limits, estimates, sens):
@@ -261,28 +365,40 @@ def current_sens(config, bench, limits, estimates, sens):
     return corners
 
 
-def core_schematics(config, cell=CELL):
+def bench_deck(config, bench, root="."):
+    """The bench's deck with every cell's schematic, flattened without the kit's libraries."""
+    root = Path(root)
     try:
-        return cell_schematics(read_toml(config), cell)
+        settings = read_toml(config)
+        files = []
+        for cell in settings.get("library", {}).get("cells", []):
+            files += [path for path in cell_schematics(settings, cell) if path not in files]
+        benches = [entry for entry in settings.get("bench", []) if entry.get("name") == bench]
     except SpiceError as error:
+        raise CheckError(str(error)) from None
+    if not benches or "deck" not in benches[0]:
+        raise CheckError(f"{config} has no bench {bench} with a deck")
+    try:
+        return Deck(root / benches[0]["deck"], search=[root], more=[root / path for path in files], strict=False)
+    except NetlistError as error:
         raise CheckError(str(error)) from None
 
 
 def print_report(report):
-    print(f"{'variable':26s} {'nets':24s} {'estimate':>9s} {'extracted':>10s} {'bound':>8s}")
-    for load in report.loads:
-        flag = "  OVER" if load.over else ""
-        print(f"{load.variable:26s} {load.label:24s} {load.estimate_ff:9.3g} {load.extracted_ff:10.4g} "
-              f"{load.bound_ff:8.4g}{flag}")
-    for load in sorted(report.over, key=lambda load: load.bound_ff - load.extracted_ff):
-        kind = "coupling" if load.coupling else "ground"
-        print(f"over its bound: {load.label} ({kind}, {load.variable}) {load.extracted_ff:.4g} fF, "
-              f"bound {load.bound_ff:.4g} fF")
-    for pair, value in report.unbudgeted:
+    print(f"{'cell':6s} {'load':44s} {'nets':28s} {'estimate':>9s} {'extracted':>10s} {'bound':>8s}")
+    for reading in report.readings:
+        flag = "  OVER" if reading.over else ""
+        print(f"{reading.cell:6s} {reading.name:44s} {reading.label:28s} {reading.estimate_ff:9.3g} "
+              f"{reading.extracted_ff:10.4g} {reading.bound_ff:8.4g}{flag}")
+    for reading in sorted(report.over, key=lambda reading: reading.bound_ff - reading.extracted_ff):
+        kind = "coupling" if reading.coupling else "ground"
+        print(f"over its bound: {reading.label} ({kind}, {reading.name}, in {reading.cell}) "
+              f"{reading.extracted_ff:.4g} fF, bound {reading.bound_ff:.4g} fF")
+    for cell, pair, value in report.unbudgeted:
         flag = "  ERROR: touches the input" if INPUT in pair else ""
-        print(f"coupling without a variable: {'/'.join(pair)} {value:.4g} fF{flag}")
-    for net, value in sorted(report.floating.items()):
-        print(f"not in the schematic (reported, not summed): {net} {value:.4g} fF")
+        print(f"{cell}: coupling without a variable: {'/'.join(pair)} {value:.4g} fF{flag}")
+    for cell, net, value in report.floating:
+        print(f"{cell}: not in the schematic (reported, not summed): {net} {value:.4g} fF")
     for corner in report.predicted:
         print(f"bw0_{corner}_ghz = {report.baseline[corner]:.6g}")
         print(f"bw_pred_{corner}_ghz = {report.predicted[corner]:.6g}")
@@ -290,12 +406,20 @@ def print_report(report):
     print(f"couplings_unbudgeted = {len(report.unbudgeted)}")
 
 
+def extraction_option(text):
+    cell, _, path = text.partition("=")
+    if not cell or not path:
+        raise argparse.ArgumentTypeError(f"takes CELL=PATH, got {text!r}")
+    return cell, path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m budget.check",
                                      description="Extracted wire loads against the capacitance budget.")
-    parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--instance", default=INSTANCE)
-    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--extracted", type=extraction_option, action="append", metavar="CELL=PATH",
+                        help=f"a drawn cell's extraction (repeat for each; without it and --macro, "
+                             f"{SIGNAL_CELL}={EXTRACTED.format(cell=SIGNAL_CELL)})")
+    parser.add_argument("--macro", help=f"the macro's extraction, flat, as .subckt {MACRO_CELL}")
     parser.add_argument("--config", default="signoff/rxfe.toml")
     parser.add_argument("--bench", default="ac")
     parser.add_argument("--limits", default="signoff/rxfe.limits.toml")
@@ -304,17 +428,25 @@ def main(argv=None):
     parser.add_argument("--bounds", default="budget/bounds.csv")
     options = parser.parse_args(argv)
 
+    if options.extracted:
+        extractions = dict(options.extracted)
+    else:
+        extractions = {} if options.macro else {SIGNAL_CELL: EXTRACTED.format(cell=SIGNAL_CELL)}
     try:
         corners = current_sens(options.config, options.bench, options.limits, options.estimates, options.sens)
-        report = check(options.netlist, options.instance, options.estimates, core_schematics(options.config, options.cell),
-                       options.sens, options.bounds, corners, options.cell)
+        try:
+            estimates = read_estimates(options.estimates)
+        except NetlistError as error:
+            raise CheckError(str(error)) from None
+        report = check(bench_deck(options.config, options.bench), estimates, extractions, options.macro,
+                       options.sens, options.bounds, corners)
     except CheckError as error:
         print(f"budget.check: {error}", file=sys.stderr)
         return 1
 
     print_report(report)
-    failures = [f"{load.label} over its bound" for load in report.over]
-    failures += [f"unbudgeted coupling {'/'.join(pair)} on the input" for pair, _ in report.on_input]
+    failures = [f"{reading.label} over its bound in {reading.cell}" for reading in report.over]
+    failures += [f"unbudgeted coupling {'/'.join(pair)} on the input of {cell}" for cell, pair, _ in report.on_input]
     if failures:
         print(f"budget.check: {'; '.join(failures)}", file=sys.stderr)
         return 1

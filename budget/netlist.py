@@ -1,5 +1,5 @@
-"""Wire loads of a SPICE deck (cw_* capacitors and the estimates table), flattened to the node
-names ngspice uses."""
+"""Wire loads of a SPICE deck (cw_* capacitors and the estimates table) flattened to ngspice's
+node names, and the budget variables they make."""
 
 import ast
 import csv
@@ -15,7 +15,7 @@ GLOBAL_NODES = {"0", "gnd"}
 PREFIX = "cw_"
 MAX_FARADS = 1e-9
 GROUND = "gnd"
-ESTIMATE_FIELDS = ["net_a", "net_b", "estimate_ff"]
+ESTIMATE_FIELDS = ["cell", "net_a", "net_b", "estimate_ff"]
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
@@ -44,20 +44,8 @@ class Subcircuit:
 
 
 @dataclass
-class Variable:
-    name: str
-    nodes: tuple
-    farads: float
-    where: str
-    applied: bool = False
-
-    @property
-    def femtofarads(self):
-        return self.farads * 1e15
-
-
-@dataclass
 class Estimate:
+    cell: str
     key: str
     nets: tuple
     farads: float
@@ -70,6 +58,49 @@ class Estimate:
     @property
     def femtofarads(self):
         return self.farads * 1e15
+
+
+@dataclass
+class Load:
+    """A cw_ capacitor of the deck, or a row of the estimates table on one instance of its cell."""
+    name: str
+    nodes: tuple
+    farads: float
+    where: str
+    estimate: Estimate = None
+    instance: str = None
+
+    @property
+    def applied(self):
+        return self.estimate is not None
+
+    @property
+    def cell(self):
+        return self.estimate.cell if self.estimate else None
+
+    @property
+    def femtofarads(self):
+        return self.farads * 1e15
+
+
+@dataclass
+class Variable:
+    """The budget variable of one flattened net or net pair: the sum of the loads on it."""
+    name: str
+    nodes: tuple
+    loads: list
+
+    @property
+    def farads(self):
+        return sum(load.farads for load in self.loads)
+
+    @property
+    def femtofarads(self):
+        return self.farads * 1e15
+
+    @property
+    def where(self):
+        return ", ".join(load.where for load in self.loads)
 
 
 # Numbers and expressions
@@ -162,15 +193,21 @@ def unquote(word):
 
 class Deck:
     # Subcircuits from a .lib section are the PDK's devices: only their names are read, and the
-    # flattener never enters them. An inner net of xtp.xs is ngspice's node xtp.xs.NET.
-    def __init__(self, path, search=(), title=True, more=()):
+    # flattener never enters them. An inner net of xtp.xs is ngspice's node xtp.xs.NET. Without
+    # strict, an instance of a subcircuit that no file defines is taken as a kit device, so that
+    # budget-check can flatten the schematics without the kit's libraries.
+    def __init__(self, path, search=(), title=True, more=(), strict=True):
+        self.path = Path(path)
         self.search = [Path(folder) for folder in search]
+        self.strict = strict
         self.subcircuits = {}
         self.top = []
         self.params = {}
         self.globals = set(GLOBAL_NODES)
+        self.instances = []
+        self.nodes = set()
         self._aliases = {}
-        self._estimates, self._cell = [], None
+        self._estimates = {}
         self._read(Path(path), title=title, seen=())
         for extra in more:
             self._read(Path(extra), title=False, seen=())
@@ -256,16 +293,29 @@ class Deck:
                 ports.append(word.lower())
         return Subcircuit(words[1].lower(), ports, params, where)
 
-    def variables(self, estimates=(), cell=None):
-        """Every cw_ capacitor of every instance and, for each instance of cell, every row of the
-        estimates table, in netlist order."""
-        self._estimates, self._cell = list(estimates), cell
+    def loads(self, estimates=()):
+        """Every cw_ capacitor of every instance and, for each instance of a cell that the
+        estimates table names, that cell's rows, in netlist order. The flattened instances are
+        kept in self.instances as (path, cell, ports), and every node in self.nodes."""
+        self._estimates = {}
+        for estimate in estimates:
+            self._estimates.setdefault(estimate.cell, []).append(estimate)
+        for cell, rows in self._estimates.items():
+            subcircuit = self.subcircuits.get(cell)
+            if subcircuit is None or subcircuit.library:
+                raise NetlistError(f"{rows[0].where}: cell {cell} of the estimates table has no schematic in {self.path}")
+
         found = []
-        self._expand(self.top, [], {}, dict(self.params), found, depth=0)
-        names = [variable.name for variable in found]
+        self.instances, self.nodes = [], set()
+        self._expand(self.top, [], {}, dict(self.params), found, depth=0, estimated=None)
+        names = [load.name for load in found]
         doubled = sorted({name for name in names if names.count(name) > 1})
         if doubled:
             raise NetlistError(f"two capacitors flatten to the same variable: {', '.join(doubled)}")
+        placed = {cell for _, cell, _ in self.instances}
+        for cell, rows in self._estimates.items():
+            if cell not in placed:
+                raise NetlistError(f"{self.path} holds no instance of {cell} for the estimates ({rows[0].where})")
         return found
 
     def _node(self, name, path, ports):
@@ -275,16 +325,21 @@ class Deck:
             return "0" if name == "gnd" else name
         return ".".join([*path, name])
 
-    def _expand(self, lines, path, ports, params, found, depth):
+    def _expand(self, lines, path, ports, params, found, depth, estimated):
         if depth > 50:
             raise NetlistError(f"subcircuits nest deeper than 50 levels at {'.'.join(path)}")
         for line in lines:
             words = line.words
             name = words[0]
+            self.nodes.update(self._node(net, path, ports) for net in element_nets(words))
             if name.startswith(PREFIX):
+                # The table holds a drawn cell's loads, so a capacitor of its own would count twice
+                if estimated is not None:
+                    raise NetlistError(f"{line.where}: {name} is a wire load inside {estimated}, whose estimates "
+                                       f"are in the table; a drawn cell keeps none of its own")
                 found.append(self._capacitor(line, path, ports, params))
             elif name.startswith("x"):
-                self._instance(line, path, ports, params, found, depth)
+                self._instance(line, path, ports, params, found, depth, estimated)
 
     def _capacitor(self, line, path, ports, params):
         words = line.words
@@ -300,9 +355,9 @@ class Deck:
         if farads >= MAX_FARADS:
             raise NetlistError(f"{line.where}: {words[0]} = {words[3]!r} is {farads:g} F, too large for a wire load")
         nodes = tuple(self._node(node, path, ports) for node in words[1:3])
-        return Variable("_".join([*path, words[0]]), nodes, farads, line.where)
+        return Load("_".join([*path, words[0]]), nodes, farads, line.where)
 
-    def _instance(self, line, path, ports, params, found, depth):
+    def _instance(self, line, path, ports, params, found, depth, estimated):
         words = line.words
         positional = [word for word in words[1:] if "=" not in word and word != "params:"]
         overrides = [word for word in words[1:] if "=" in word]
@@ -310,6 +365,8 @@ class Deck:
             raise NetlistError(f"{line.where}: instance {words[0]} names no subcircuit")
         *nets, model = positional
         subcircuit = self.subcircuits.get(model)
+        if subcircuit is None and not self.strict:
+            return
         if subcircuit is None:
             raise NetlistError(f"{line.where}: instance {words[0]} of unknown subcircuit {model!r}")
         if subcircuit.library:
@@ -327,21 +384,30 @@ class Deck:
             inner_params[key] = self._value(text, inner_params)
 
         inner_ports = {port: self._node(net, path, ports) for port, net in zip(subcircuit.ports, nets)}
-        if self._estimates and model == self._cell:
-            found += self._estimated(subcircuit, [*path, words[0]], inner_ports)
-        self._expand(subcircuit.body, [*path, words[0]], inner_ports, inner_params, found, depth + 1)
+        inner_path = [*path, words[0]]
+        self.instances.append((".".join(inner_path), model, inner_ports))
+        if model in self._estimates:
+            found += self._estimated(subcircuit, inner_path, inner_ports)
+            estimated = model
+        self._expand(subcircuit.body, inner_path, inner_ports, inner_params, found, depth + 1, estimated)
 
     def _estimated(self, subcircuit, path, ports):
         names = self.aliases(subcircuit.name)
         found = []
-        for estimate in self._estimates:
+        for estimate in self._estimates[subcircuit.name]:
             nodes = []
             for net in estimate.nets:
                 canonical = canonical_net(names, net, subcircuit.name, estimate.where)
                 nodes.append(ports[canonical] if canonical in ports else ".".join([*path, canonical]))
-            found.append(Variable(".".join([*path, estimate.key]), tuple(nodes), estimate.farads, estimate.where,
-                                  applied=True))
+            found.append(Load(".".join([*path, estimate.key]), tuple(nodes), estimate.farads, estimate.where,
+                              estimate, ".".join(path)))
         return found
+
+    def flattened(self, cell):
+        """Every node of every instance of a cell, by ngspice's name."""
+        names = set(self.aliases(cell).values())
+        return {ports.get(net, f"{path}.{net}") for path, model, ports in self.instances if model == cell
+                for net in names}
 
     def aliases(self, cell):
         """{hierarchical name: canonical name} of every net of a cell, where the canonical name is the
@@ -400,22 +466,37 @@ def canonical_net(names, net, cell, where):
 
 
 def one_per_net(found):
-    """Each net, and each pair of nets, carries at most one variable."""
-    seen = {}
-    for variable in found:
-        key = frozenset(variable.nodes)
-        if key in seen:
-            other = [node for node in variable.nodes if node != "0"]
-            what = f"net {other[0]}" if len(other) == 1 else f"pair {'/'.join(other)}"
-            raise NetlistError(f"two variables on {what}: {seen[key].name} ({seen[key].where}) and "
-                               f"{variable.name} ({variable.where}); merge them into one")
-        seen[key] = variable
+    """The budget variables of the loads: exactly one for each flattened net or net pair.
+
+    Loads that land on one node, or on one pair of nodes, merge into one variable whose estimate
+    is their sum and whose name joins theirs with '+' in sorted order: the core's row on outp
+    and the top wire cw_outp make the variable cw_outp+xcore.outp. Such loads come from
+    different files (a drawn cell's rows in the table, the top wires in the deck) and cannot be
+    merged by hand. Two cw_ capacitors on one net can, so they are an error. budget-check then
+    compares each load with its share of the variable's bound in its cell's extraction, and the
+    whole variable with its bound in the macro's, where the net is whole."""
+    groups, capacitors = {}, {}
+    for load in found:
+        key = frozenset(load.nodes)
+        if len(key) < 2:
+            raise NetlistError(f"{load.where}: {load.name} has both ends on {load.nodes[0]}")
+        if not load.applied:
+            if key in capacitors:
+                first = capacitors[key]
+                other = [node for node in load.nodes if node != "0"]
+                what = f"net {other[0]}" if len(other) == 1 else f"pair {'/'.join(other)}"
+                raise NetlistError(f"two variables on {what}: {first.name} ({first.where}) and "
+                                   f"{load.name} ({load.where}); merge them into one")
+            capacitors[key] = load
+        groups.setdefault(key, []).append(load)
+    return [Variable("+".join(sorted(load.name for load in loads)), loads[0].nodes, loads)
+            for loads in groups.values()]
 
 
 # Estimates table
 
 def read_estimates(path):
-    """Rows of the estimates table, checked for one variable per net or net pair."""
+    """Rows of the estimates table, checked for one row per net or net pair of each cell."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -430,9 +511,11 @@ def read_estimates(path):
     for number, line in numbered[1:]:
         where = f"{path}:{number}"
         fields = [word.strip().lower() for word in next(csv.reader([line]))]
-        if len(fields) != 3 or not all(fields):
-            raise NetlistError(f"{where}: a row reads net_a,net_b,estimate_ff, got {line.strip()!r}")
-        net_a, net_b, text = fields
+        if len(fields) != 4 or not all(fields[1:]):
+            raise NetlistError(f"{where}: a row reads cell,net_a,net_b,estimate_ff, got {line.strip()!r}")
+        cell, net_a, net_b, text = fields
+        if not cell:
+            raise NetlistError(f"{where}: the row names no cell")
         try:
             farads = float(text) * 1e-15
         except ValueError:
@@ -442,12 +525,12 @@ def read_estimates(path):
         if net_a == GROUND or net_a == net_b:
             raise NetlistError(f"{where}: {net_a},{net_b} is no net to ground and no pair of two nets")
         key = net_a if net_b == GROUND else f"{net_a}__{net_b}"
-        pair = frozenset((net_a, net_b))
+        pair = (cell, frozenset((net_a, net_b)))
         if pair in seen:
-            raise NetlistError(f"{where}: a second variable on {' and '.join(sorted(pair - {GROUND}))} "
+            raise NetlistError(f"{where}: a second variable on {' and '.join(sorted(pair[1] - {GROUND}))} of {cell} "
                                f"(first at line {seen[pair]}); merge the estimates into one")
         seen[pair] = number
-        found.append(Estimate(key, (net_a, net_b), farads, where))
+        found.append(Estimate(cell, key, (net_a, net_b), farads, where))
     if not found:
         raise NetlistError(f"{path} holds no estimate")
     return found
@@ -489,5 +572,9 @@ def included_subcircuits(path, where):
     return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)]
 
 
-def variables(path, search=(), estimates=(), cell=None):
-    return Deck(path, search).variables(estimates, cell)
+def loads(path, search=(), estimates=()):
+    return Deck(path, search).loads(estimates)
+
+
+def variables(path, search=(), estimates=()):
+    return one_per_net(loads(path, search, estimates))

@@ -69,10 +69,4 @@ xcf2 vsteern vsteerp cap_cmim w=70u l=70u
 xcgp vsteerp gnd cap_cmim w=36u l=36u $ 1.9 pF for the common-mode loop
 xcgn vsteern gnd cap_cmim w=36u l=36u
 
-* wire loads
-cw_gatep gatep gnd 20f
-cw_gaten gaten gnd 20f
-cw_vsteerp vsteerp gnd 20f
-cw_vsteern vsteern gnd 20f
-
 .ends ocl

@@ -1,5 +1,6 @@
 rxfe model ac: differential transimpedance, bandwidth and the offset loop's low corner of the model
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

@@ -18,6 +18,7 @@ ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_D
 SOURCE = "model/rxfe.va"
 MODEL = "rxfe_fit"
 TOP = re.compile(r"^\s*\.include\s+\S*cells/rxfe\.sp\s*$", re.I)
+WIRES = re.compile(r"^\s*\.include\s+\S*cells/rxfe_wires\.sp\s*$", re.I)
 DECKS = {"ac": "model/ac.sp", "noise": "benches/noise.sp", "swing": "model/swing.sp"}
 FIGURES = {
     "ac": ["zt_dbohm", "bw_ghz", "f_low_mhz", "ocl_gain_db", "in_v", "vcm_v", "vod_op_mv", "idd_ma"],
@@ -62,7 +63,8 @@ def photodiode(path):
 
 def deck(path, circuit, title, osdi=None):
     """A deck with its circuit's include replaced by the given lines, and for the model the
-    compiled Verilog-A loaded first."""
+    compiled Verilog-A loaded first. The top wires' include goes too: the transistors' circuit
+    names it again, while the model's fit already holds their load."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
@@ -72,6 +74,8 @@ def deck(path, circuit, title, osdi=None):
         if TOP.match(line):
             text += circuit
             found = True
+            continue
+        if WIRES.match(line):
             continue
         text.append(line)
         if osdi and re.match(r"\s*\.control\b", line, re.I):
@@ -149,10 +153,10 @@ def run(environment, options):
     init_folder.mkdir(exist_ok=True)
     user_init = Path(environment.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
     (init_folder / ".spiceinit").write_text(start_up(user_init.read_text() if user_init.is_file() else ""))
-    top = Path("cells/rxfe.sp").resolve()
+    top, wires = Path("cells/rxfe.sp").resolve(), Path("cells/rxfe_wires.sp").resolve()
 
     # Transistors
-    circuit = [f".include {header}", f".include {netlist}", f".include {top}"]
+    circuit = [f".include {header}", f".include {netlist}", f".include {top}", f".include {wires}"]
     transistor_decks = {name: deck(path, circuit, f"transistors at {corner}") for name, path in DECKS.items()}
     measured = run_all(transistor_decks, folder / "transistors", init_folder, options.jobs)
 

@@ -1,5 +1,6 @@
 rxfe swing: output limiting for steps of 0.5 mA from a 0.5 mA mean
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply
 vcc vcc 0 {vdd}

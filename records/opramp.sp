@@ -1,5 +1,6 @@
 rxfe opramp: operating point against the end of a slow supply ramp from rest
 .include cells/rxfe.sp
+.include cells/rxfe_wires.sp
 
 * supply, 0 to vdd in 10 us
 * The dc value serves the operating point. The transient's own operating point takes the

@@ -4,7 +4,8 @@ import pytest
 
 from budget import bench
 from spice.run import SpiceError
-from test_budget_check import BOUNDS, CONFIG, ESTIMATES, LIMITS, write_sens
+from test_budget_check import (BOUNDS, CONFIG, ESTIMATES, LIMITS, MACRO_BOUNDS, MACRO_CONFIG, MACRO_SLOPES,
+                               write_sens)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -50,13 +51,18 @@ class Simulator:
         return result
 
 
-def run_bench(tmp_path, capsys, results, netlist="budget_extracted.sp", extracted=None, environment=None):
+def run_bench(tmp_path, capsys, results, netlist="budget_extracted.sp", extracted=None, environment=None,
+              config=CONFIG):
     simulator = Simulator(results)
     given = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(CASES / "budget_header.spice"),
              "SIGNOFF_NETLIST": str(CASES / netlist), "SIGNOFF_DIR": str(tmp_path / "run")}
     given.update(environment or {})
-    arguments = ["--config", CONFIG, "--limits", LIMITS, "--estimates", ESTIMATES, "--bounds", BOUNDS,
-                 "--sens", str(write_sens(tmp_path / "sens.csv")),
+    if config == MACRO_CONFIG:
+        bounds, sens = MACRO_BOUNDS, write_sens(tmp_path / "sens.csv", config=config, slopes=MACRO_SLOPES)
+    else:
+        bounds, sens = BOUNDS, write_sens(tmp_path / "sens.csv")
+    arguments = ["--config", config, "--limits", LIMITS, "--estimates", ESTIMATES, "--bounds", bounds,
+                 "--sens", str(sens),
                  "--extracted", str(extracted or tmp_path / "no_extraction.spice")]
     code = bench.main(arguments, given, simulator)
     out, err = capsys.readouterr()
@@ -126,3 +132,16 @@ def test_a_coupling_on_the_input_is_counted(tmp_path, capsys):
     assert code == 0, err
     assert printed["input_couplings"] == 1
     assert "unbudgeted coupling on the input: in/xb_e 0.3 fF" in err
+
+
+def test_the_top_wires_stay_in_both_decks(tmp_path, capsys):
+    code, printed, err, decks = run_bench(tmp_path, capsys, {"schematic": 10.0, "extracted": 9.8}, config=MACRO_CONFIG)
+    assert code == 0, err
+    schematic, extracted = decks["schematic"].split("\n"), decks["extracted"].split("\n")
+    wires = f".include {ROOT / 'tests/cases/budget_wires.sp'}"
+    assert wires in schematic and wires in extracted
+    assert "cestimate5 outp 0 5.000000000e-15" in schematic
+    assert not any(line.startswith("cestimate") for line in extracted)
+    # outp reads the core's extracted 5 fF and the wire's estimated 5 fF, its whole estimate, so the
+    # prediction moves as without the wires
+    assert printed["bw_pred_ghz"] == pytest.approx(9.89)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from budget.netlist import NetlistError, one_per_net, read_estimates, variables
+from budget.netlist import NetlistError, loads, one_per_net, read_estimates, variables
 from budget.sens import SensError, fit, measure_corner, perturbed, sensitivity_corners
 from spice.run import SpiceError, read_toml
 
@@ -127,8 +127,8 @@ def test_coupling_across_inverting_gain_is_its_miller_value(tmp_path):
 
 def test_added_capacitor_goes_after_the_title_and_includes_become_absolute(tmp_path):
     deck = CASES / "tia_top.sp"
-    variable = variables(deck)[3]
-    lines = perturbed(deck.read_text(), deck.parent, variable, 12e-15).split("\n")
+    load = loads(deck)[3]
+    lines = perturbed(deck.read_text(), deck.parent, load, 12e-15).split("\n")
     assert lines[0].startswith("*")
     assert lines[1] == "cbudget_added xtp.xs.e 0 1.200000000e-14"
     assert f".include {(CASES / 'tia_cells.spice').resolve()}" in lines
@@ -174,12 +174,30 @@ def test_estimates_go_on_the_core_in_the_baseline_and_each_run(tmp_path):
     assert perturbed_run[1:4] == [*baseline[1:3], "cbudget_added out 0 2.000000000e-14"]
 
 
-def test_two_variables_on_one_net_stop_make_sens(tmp_path):
+def test_an_estimate_and_a_top_wire_on_one_net_are_perturbed_as_one(tmp_path):
     estimates = read_estimates(CASES / "budget_ladder_estimates.csv")
+    rows = measure_corner(CASES / "budget_core_doubled.sp", "tt", tmp_path, jobs=2, estimates=estimates)
+    found = {row["variable"]: row for row in rows}
+    assert list(found) == ["xcore.mid", "cw_out+xcore.out"]
+    assert float(found["cw_out+xcore.out"]["estimate_ff"]) == pytest.approx(15.0)
+
+    # out holds 100 fF of its own, the core's 10 fF and the wire's 5 fF, and steps by all 15 fF
+    node = 110 * FEMTO
+    assert float(found["xcore.mid"]["bw0_ghz"]) == pytest.approx(ladder_ghz(node, node + 5 * FEMTO), rel=1e-3)
+    last = secants(lambda extra: ladder_ghz(node, node + (5 + extra) * FEMTO), 15.0)[0]
+    assert slope(found["cw_out+xcore.out"]) == pytest.approx(last, rel=0.01)
+    added = (tmp_path / "cw_out+xcore.out_1x" / "run.sp").read_text().split("\n")
+    assert added[3] == "cbudget_added out 0 1.500000000e-14"
+
+
+def test_two_wire_loads_on_one_net_stop_make_sens(tmp_path):
+    estimates = read_estimates(CASES / "budget_ladder_estimates.csv")
+    deck = tmp_path / "deck.sp"
+    deck.write_text((CASES / "budget_core_doubled.sp").read_text().replace("cw_out out 0 5f", "cw_out out 0 5f\ncw_outb out 0 1f"))
     with pytest.raises(SensError) as raised:
-        measure_corner(CASES / "budget_core_doubled.sp", "tt", tmp_path, jobs=2, estimates=estimates)
-    assert "two variables on net out: xcore.out" in str(raised.value) and "cw_out" in str(raised.value)
-    assert not (tmp_path / "base").exists()
+        measure_corner(deck, "tt", tmp_path / "runs", jobs=2, estimates=estimates)
+    assert "two variables on net out: cw_out" in str(raised.value) and "cw_outb" in str(raised.value)
+    assert not (tmp_path / "runs").exists()
 
 
 def test_two_wire_loads_on_one_net_of_a_schematic():

@@ -37,6 +37,16 @@ def test_circuit_swapped_for_the_model(tmp_path):
     assert lines[lines.index(".control") + 1] == "pre_osdi /x/rxfe.osdi"
 
 
+def test_the_top_wires_leave_with_the_circuit(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells/rxfe.sp\n.include cells/rxfe_wires.sp\ncloadp outp 0 50f\n.end\n")
+    model = bench.deck(deck, ["nrxfe in outp outn vcc 0 rxfe_fit"], "model at tt").splitlines()
+    assert model[1:3] == ["nrxfe in outp outn vcc 0 rxfe_fit", "cloadp outp 0 50f"]
+    transistors = bench.deck(deck, [".include cells.spice", ".include /x/rxfe.sp", ".include /x/rxfe_wires.sp"],
+                             "transistors at tt").splitlines()
+    assert [line for line in transistors if "rxfe_wires" in line] == [".include /x/rxfe_wires.sp"]
+
+
 def test_deck_without_the_circuit_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include cells/other.sp\n.end\n")

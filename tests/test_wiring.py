@@ -46,3 +46,40 @@ def test_a_file_with_no_instances_fails(tmp_path):
     empty.write_text("title\n* nothing\n")
     with pytest.raises(ValueError):
         instances(empty)
+
+
+def test_every_deck_with_the_top_wiring_has_the_top_wires():
+    decks = [path for folder in ("benches", "model", "records") for path in sorted((ROOT / folder).glob("*.sp"))
+             if ".include cells/rxfe.sp" in path.read_text().splitlines()]
+    assert len(decks) >= 10
+    for path in decks:
+        lines = path.read_text().splitlines()
+        assert lines[lines.index(".include cells/rxfe.sp") + 1] == ".include cells/rxfe_wires.sp", path
+
+
+def test_the_macro_schematic_leaves_the_top_wires_out():
+    text = (ROOT / "cells/rxfe_subckt.sp").read_text() + (ROOT / "cells/rxfe.sp").read_text()
+    assert "rxfe_wires" not in text and "cw_" not in text
+
+
+def test_the_stab_bench_has_the_top_wires():
+    assert ".include cells/rxfe_wires.sp" in (ROOT / "benches/stab.sp").read_text().splitlines()
+
+
+def wire_cards(path):
+    return [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip() and not line.startswith("*")]
+
+
+def test_the_top_wires_sit_on_top_nets():
+    nets = {net for words in instances(ROOT / "cells/rxfe.sp").values() for net in words[:-1]}
+    cards = wire_cards(ROOT / "cells/rxfe_wires.sp")
+    assert len(cards) == 7
+    for name, net_a, net_b, _ in cards:
+        assert name.startswith("cw_") and {net_a, net_b} <= nets, name
+
+
+def test_a_wire_on_an_inner_net_is_seen(tmp_path):
+    wires = tmp_path / "wires.sp"
+    wires.write_text((ROOT / "cells/rxfe_wires.sp").read_text() + "cw_outs xcore.outs gnd 1f\n")
+    nets = {net for words in instances(ROOT / "cells/rxfe.sp").values() for net in words[:-1]}
+    assert not all({net_a, net_b} <= nets for _, net_a, net_b, _ in wire_cards(wires))

@@ -10,3 +10,9 @@ xa in outs vcc gnd amp
 xb outs outp vcc gnd amp
 xm outp vbt gnd gnd nmos
 .ends core
+
+.subckt loop sen out gnd
+xr sen g gnd res r=20k
+xm out g gnd gnd nmos
+cw_g g gnd 20f
+.ends loop

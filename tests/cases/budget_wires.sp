@@ -1,0 +1,3 @@
+* top wires of the budget-check tests
+cw_outp outp gnd 5f
+cw_vbt vbt gnd 10f
