@@ -152,9 +152,10 @@ now.
    * - R18
      - Two budget variables on one extracted net, and extracted couplings with no variable.
      - serious
-     - One variable per net or net pair in ``budget/estimates.csv``, enforced by
-       ``make sens``. budget-check lists every unbudgeted coupling between signal nets above
-       0.1 fF and fails on one that touches ``in``.
+     - One variable per flattened net or net pair. Rows of several cells and a top wire on
+       one net are summed into it, and two wire capacitors on one net stop ``make sens``.
+       budget-check lists every unbudgeted coupling between signal nets above 0.1 fF and
+       fails on one that touches ``in``.
      - ``tests/test_budget_check.py`` and ``tests/test_budget_sens.py``. The first
        extraction showed seven couplings on ``in`` (sink sources, emitters, vtail, inr,
        outr), which then got variables of their own.

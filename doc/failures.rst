@@ -158,12 +158,27 @@ not moved. Each got a variable in ``budget/estimates.csv``, and ``make sens`` an
 Emitter nets of the post-amplifier over their bounds
 ----------------------------------------------------
 
-budget-check reads 38.7 fF on ``xpa.ep`` and 42.2 fF on ``xpa.en`` against bounds of 12 and
-10.4 fF. The 4 fF estimates counted a short wire, while each emitter net also runs over
-300 um of tail width, along the tails' gate straps (11 fF to ``vbt``) and onto the
-degeneration capacitor's plates. This is not mended. The sensitivities of the two nets are
-+0.0033 and -0.0018 GHz per fF at tt, so the excess moves bandwidth by about +0.05 GHz by
-the budget's own prediction, and the extracted bandwidth at ss_hot is 9.9 GHz.
+``make budget-check`` on the drawn core failed on the post-amplifier's emitter nets. It read
+38.7 fF on ``xpa.ep`` and 42.2 fF on ``xpa.en``, against bounds of 12 and 10.4 fF in the
+budget of revision 53b3f62, which came from estimates of 4 fF each. Those estimates were made
+before the emitter trunks on Metal3 were drawn. Each emitter net is a Metal3 trunk 56 um long
+across the tails, with Metal4 drops to the tails' drains and to the degeneration MIM's plates,
+and it runs beside the tails' gate straps. The extraction gives 27.7 and 31.2 fF to ground and
+11.0 fF each to ``vbt``.
+
+The two rows of ``budget/estimates.csv`` now come from the drawn topology (38 and 42 fF), and
+the budget was solved again with ``make sens`` and ``make budget`` on this revision. The new
+bounds are 114 fF on ``xpa.ep``, three times its estimate because its sensitivity is positive
+(+0.0035 GHz per fF at tt), and 91.0 fF on ``xpa.en`` (-0.0020 GHz per fF). In
+``make budget-check LEAVES=core`` both emitter nets are within their bounds.
+
+That run still fails on one net. ``xtp.vtail`` reads 8.78 fF against a bound of 8.67 fF, from
+an estimate of 4 fF that is also older than the drawing. Its bound fell from 10.4 fF because
+the top wires on ``outp`` and ``outn``, among the most sensitive loads, now share the 15 %
+loss at tt. The common fraction that every sensitive load may add to its estimate fell from
+161 % to 117 %. The net's sensitivity is -0.0003 GHz per fF, so the 0.11 fF excess is worth
+about 0.00003 GHz. The same run predicts 12.68 GHz at tt for the extracted core against 12.49
+GHz for the schematic with its estimates.
 
 Operating point lost on a mismatch sample
 -----------------------------------------

@@ -79,12 +79,15 @@ From `signoff run signoff/rxfe.toml` on the sources of revision b34efa8, verdict
 The first eleven rows and the model's are the specification's. The others are the project's
 own, except the two stretch rows, which gate nothing.
 
-Bandwidth on the extracted core is 13.20 GHz at tt and 9.90 GHz at ss_hot (ratio 0.75). The
-same schematic with its estimated wire loads gives 12.85 and 9.74 GHz (`make sens`, the
-baseline of `budget/sens.csv`), so the drawn core is slightly faster than its estimates,
-and ss_hot keeps 1.5 GHz above the 8.4 GHz that the 15 % budget allows.
+Bandwidth on the extracted core is 13.20 GHz at tt and 9.90 GHz at ss_hot in that run (ratio
+0.75). The benches now also carry the estimated wires between the cells (`cells/rxfe_wires.sp`),
+and `signoff run signoff/rxfe.toml` on this revision gives 12.86 and 9.69 GHz with every row of
+the receiver met. The same schematic with all its estimated wire loads gives 12.49 and 9.53 GHz
+(`make sens`, the baseline of `budget/sens.csv`), so the drawn core is slightly faster than its
+estimates, and ss_hot keeps 1.5 GHz above the 8.2 GHz that `make budget` predicts with every
+load at its bound.
 
-Other figures at tt from the same run:
+Other figures at tt from the run of b34efa8:
 
 | Bench | Figure | Value |
 |---|---|---|
@@ -127,7 +130,7 @@ Other targets:
 | `make rules` | measures LU.b and the wide-line spacing rules on that GDS |
 | `make sens` | perturbs each wire-load variable per instance at tt and ss_hot, fits bandwidth sensitivities (`budget/sens.csv`) |
 | `make budget` | solves per-net capacitance bounds with scipy's linprog (`budget/bounds.csv`) |
-| `make budget-check` | extracts the core and compares every net with its bound, predicts the extracted bandwidth |
+| `make budget-check` | extracts each drawn leaf, and the macro once it has a configuration, compares every load with its bound, predicts the extracted bandwidth (`LEAVES=core` while the ocl and the ptat are not drawn) |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 | `make opramp` | the operating point against a slow power-up, outside CI (`doc/failures.rst`) |
 | `make picture` | the layout's PNG, `doc/core_layout.png` |
@@ -177,44 +180,55 @@ has a neighbour within twice its rule).
 
 ## Capacitance budget
 
-The drawn core's schematics carry no wire loads, since LVS refuses ideal elements. Their
-estimates stand in `budget/estimates.csv`, one variable per net or net pair, named as in the
-core's flattened schematic (outs and outr carry 16 fF each, the wire between the TIA and the
-post-amplifier included). The ocl keeps its loads as named capacitors (`cw_NET`). `make sens`
-inserts each estimate at 1x and 2x in the flattened netlist, instance by instance, and fits
-the bandwidth's sensitivity at tt and ss_hot. `make budget` then finds the largest common
-fraction of extra capacitance that every load can take while bandwidth loses at most 15 % at
-each corner and ss_hot stays above 7.35 GHz, after Malavasi and Charbon, "Constraint
-Transformation for IC Physical Design", section III. The most sensitive variable is the
-coupling across the signal TIA's feedback resistor (-0.21 GHz per fF at tt). `sens.csv`
-records a digest of the comment-stripped schematics, the estimates and the corners.
+The drawn cells' schematics carry no wire loads, since LVS refuses ideal elements. Their
+estimates stand in `budget/estimates.csv`, one row per net or net pair of a cell, named as in
+that cell's flattened schematic (the core's outs and outr carry 16 fF each, the wire between
+the TIA and the post-amplifier included). The core's, the ocl's and the ptat's rows go on
+every instance of their cell. The wires between the cells are named capacitors (`cw_NET`) in
+`cells/rxfe_wires.sp`, which every bench includes and the macro's schematic does not. Loads
+that land on one net of the flattened bench make one budget variable, whose estimate is their
+sum. For example, the core's 6 fF on outp and the 6 fF wire `cw_outp` make
+`cw_outp+xcore.outp` with 12 fF.
 
-`make budget-check` reads the extracted core, maps each variable to its net or net pair,
-compares ground and coupling capacitance with the bounds, lists couplings between signal
-nets that have no variable, and predicts the extracted bandwidth. On this revision:
+`make sens` inserts each variable at 1x and 2x its estimate in the flattened netlist,
+instance by instance, and fits the bandwidth's sensitivity at tt and ss_hot. `make budget`
+then finds the largest common fraction of extra capacitance that every load can take while
+bandwidth loses at most 15 % at each corner and ss_hot stays above 7.35 GHz, after Malavasi
+and Charbon, "Constraint Transformation for IC Physical Design", section III. The most
+sensitive variable is the coupling across the signal TIA's feedback resistor (-0.21 GHz per
+fF at tt). `sens.csv` records a digest of the comment-stripped schematics, the top wires, the
+estimates and the corners.
+
+`make budget-check` extracts each drawn leaf (core, ocl and ptat) with its own configuration.
+Each row of a leaf is compared with its share of its variable's bound, in proportion to its
+estimate, so the core's outp gets half of the bound on `cw_outp+xcore.outp`. Once the macro has
+its configuration (`signoff/rxfe_macro.toml`), its extraction is read as well, and there each
+variable is compared whole with its bound. The check lists couplings between signal nets that
+have no variable, fails on one that touches `in`, and predicts the extracted bandwidth, in
+which a load outside every extraction keeps its estimate. Until the ocl and the ptat are
+drawn, it runs as `make budget-check LEAVES=core`. On this revision the core reads:
 
 | Variable | Estimate | Extracted | Bound | fF |
 |---|---|---|---|---|
-| in | 8 | 10.3 | 20.9 | |
-| in to outs | 1 | 0.28 | 2.6 | |
-| outs | 16 | 8.2 | 41.7 | |
-| outr | 16 | 6.5 | 41.7 | |
-| outp, outn | 6 | 4.3, 3.3 | 15.7 | |
-| outp to outn | 2 | 3.2 | 5.2 | |
-| xtp.vtail | 4 | 8.8 | 10.4 | |
-| xpa.ep | 4 | 38.7 | 12.0 | over |
-| xpa.en | 4 | 42.2 | 10.4 | over |
+| in | 8 | 10.3 | 17.3 | |
+| in to outs | 1 | 0.28 | 2.17 | |
+| outs | 16 | 8.2 | 48 | |
+| outr | 16 | 6.5 | 34.7 | |
+| outp, outn (the core's share) | 6 | 4.3, 3.3 | 13.0 | |
+| outp to outn (the core's share) | 2 | 3.2 | 4.33 | |
+| xtp.vtail | 4 | 8.8 | 8.67 | over |
+| xpa.ep | 38 | 38.7 | 114 | |
+| xpa.en | 42 | 42.2 | 91.0 | |
 
-Two nets are over their bounds, the post-amplifier's emitter nodes. Their estimates counted
-a short wire, while each runs over 300 um of tail width and onto the degeneration MIM's
-plates. Their sensitivities are small (+0.003 and -0.002 GHz per fF), and the budget's own
-prediction puts the excess at about +0.05 GHz. The largest coupling without a variable is
-between the emitter nodes (9.9 fF, in parallel with the 384 fF MIM), then outs to outr
-(7.3 fF, with outr carrying no signal). Seven couplings on `in` that belong to the devices'
-own drawing (to the sinks' sources, Q1's emitters, vtail, inr and outr, 0.16 to 1.05 fF)
-have variables of their own. The `budget` bench predicts 13.12 GHz at tt against 13.20 GHz
-simulated (0.66 %), and the predicted change against the simulated one is off by 4.5 % of
-the budgeted loss.
+The post-amplifier's emitter nets are estimated from their drawn trunks (see "Emitter nets of
+the post-amplifier over their bounds" in the design failures). One net is over its bound, the
+steered pair's vtail, by 0.11 fF. Its estimate predates the drawing, and its sensitivity is
+-0.0003 GHz per fF. The largest coupling without a variable is between the emitter nodes (9.9
+fF, in parallel with the 384 fF MIM), then outs to outr (7.3 fF, with outr carrying no
+signal). Seven couplings on `in` that belong to the devices' own drawing (to the sinks'
+sources, Q1's emitters, vtail, inr and outr, 0.16 to 1.05 fF) have variables of their own. The
+check predicts 12.68 GHz at tt for the extracted core, against 12.49 GHz for the schematic
+with its estimates.
 
 ## Behavioural model
 
