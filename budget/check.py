@@ -232,13 +232,20 @@ def leaf_nets(deck, cell, rows, extraction):
 
 
 def macro_nets(variables, extraction):
-    """Each variable as its net or pair in the macro's extraction, one to one."""
+    """Each variable as its net or pair in the macro's extraction, one to one. A top net must be
+    there. A cell's inner net may go unnamed in the macro, since Magic names only some of the
+    leaves' labels there; such a variable is read in its cell's own extraction alone."""
     mapped, taken = {}, {}
     for variable in variables:
-        nets = tuple(macro_name(node) for node in variable.nodes if node != "0")
-        for node, net in zip([node for node in variable.nodes if node != "0"], nets):
-            if net not in extraction.nets:
-                raise CheckError(f"net {node} of {variable.name} (extracted name {net}) is not in {extraction.path}")
+        nodes = [node for node in variable.nodes if node != "0"]
+        nets = tuple(macro_name(node) for node in nodes)
+        missing = [(node, net) for node, net in zip(nodes, nets) if net not in extraction.nets]
+        top = [(node, net) for node, net in missing if "." not in node]
+        if top:
+            node, net = top[0]
+            raise CheckError(f"net {node} of {variable.name} (extracted name {net}) is not in {extraction.path}")
+        if missing:
+            continue
         if len(nets) == 2 and set(nets) & QUIET:
             raise CheckError(f"{variable.name} couples {'/'.join(nets)}, and a net that is AC ground can carry "
                              f"no coupling variable")
@@ -331,12 +338,16 @@ def check(deck, estimates, extractions, macro, sens, bounds_path, corners):
         extraction = read_extracted(macro, MACRO_CELL, known)
         nets = macro_nets(variables, extraction)
         for variable in variables:
+            if variable.name not in nets:
+                continue
             whole[variable.name] = extraction.load(nets[variable.name])
             readings.append(Reading(variable.name, variable.name, MACRO_CELL, nets[variable.name],
                                     variable.femtofarads, whole[variable.name], bounds[variable.name]))
         budgeted = {tuple(sorted(pair)) for pair in nets.values() if len(pair) == 2}
         listed += unbudgeted(extraction, budgeted, signal_nets(deck, MACRO_CELL, extraction))
-        floating += [(MACRO_CELL, net, value) for net, value in sorted(extraction.floating.items())]
+        if extraction.floating:
+            floating.append((MACRO_CELL, f"{len(extraction.floating)} nets that the macro leaves unnamed, "
+                             f"read in their cells", sum(extraction.floating.values())))
 
     predicted = {}
     for corner in corners:

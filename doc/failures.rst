@@ -172,13 +172,20 @@ bounds are 114 fF on ``xpa.ep``, three times its estimate because its sensitivit
 (+0.0035 GHz per fF at tt), and 91.0 fF on ``xpa.en`` (-0.0020 GHz per fF). In
 ``make budget-check LEAVES=core`` both emitter nets are within their bounds.
 
-That run still fails on one net. ``xtp.vtail`` reads 8.78 fF against a bound of 8.67 fF, from
-an estimate of 4 fF that is also older than the drawing. Its bound fell from 10.4 fF because
-the top wires on ``outp`` and ``outn``, among the most sensitive loads, now share the 15 %
-loss at tt. The common fraction that every sensitive load may add to its estimate fell from
-161 % to 117 %. The net's sensitivity is -0.0003 GHz per fF, so the 0.11 fF excess is worth
-about 0.00003 GHz. The same run predicts 12.68 GHz at tt for the extracted core against 12.49
-GHz for the schematic with its estimates.
+That run still failed on one net, ``xtp.vtail``, with 8.78 fF against a bound of 8.67 fF from
+an estimate of 4 fF that was also older than the drawing. Its bound had fallen from 10.4 fF
+because the top wires on ``outp`` and ``outn``, among the most sensitive loads, now share the
+15 % loss at tt. Once the ocl, the ptat and the macro were drawn, the same check on all three
+extractions found three more nets over estimates made before their drawing. The ocl's steering
+nets read 216 and 222 fF against 20 fF estimates, because each carries the bottom plates of
+four integrating MIM units, and the ptat's ``vbt`` read 35.7 fF against 10 fF, because it runs
+the height of the mirror array to the cell's edge. All four estimates now come from the drawn
+cells (``xtp.vtail`` 9 fF, ``vsteerp`` and ``vsteern`` 220 fF in the ocl, ``vbt`` 36 fF in the
+ptat), and ``make sens`` and ``make budget`` were run again. None of these nets moves the
+bandwidth by more than 0.00002 GHz per fF, so the common fraction stays at 117 %. ``make
+budget-check`` on the three cells and the macro then ends with every net within its bound and
+predicts 12.63 GHz at tt and 9.63 GHz at ss_hot, from 12.49 and 9.52 GHz on the schematics with
+their estimates.
 
 Operating point lost on a mismatch sample
 -----------------------------------------

@@ -339,8 +339,17 @@ def test_every_top_net_over_its_bound_is_named(tmp_path, capsys, macro, first, s
     assert "outp over its bound in rxfe" in err and "xol_g over its bound in rxfe" in err
 
 
+def test_an_inner_net_unnamed_in_the_macro_is_read_in_its_cell(tmp_path):
+    report = macro_report(tmp_path, "budget_macro_missing_net.sp")
+    assert "xol_cw_g" not in {reading.name for reading in report.readings}
+    assert {reading.name for reading in report.readings} >= {"cw_outp+xcore.outp", "xcore.in", "cw_vbt"}
+    # without a reading of its own the gate net keeps its estimate in the prediction
+    full = macro_report(tmp_path, "budget_macro.sp")
+    assert full.predicted["tt"] - report.predicted["tt"] == pytest.approx(-1.0 * (21.0 - 20.0), abs=1e-9)
+
+
 @pytest.mark.parametrize("macro, words", [
-    ("budget_macro_missing_net.sp", "net xol.g of xol_cw_g (extracted name xol_g) is not in"),
+    ("budget_macro_missing_top_net.sp", "net outs of xcore.outs (extracted name outs) is not in"),
     ("budget_macro_no_rxfe.sp", "holds no .subckt rxfe"),
     ("budget_macro_garbled.sp", "a capacitor reads 'Cname net net value', got 'c9 vbt vcc 3f 1f'"),
     ("no_such_macro.sp", "cannot read"),
