@@ -55,17 +55,14 @@ sens: deps
 budget: deps
 	$(PYTHON) -m budget.solve
 
-# Every drawn leaf cell is extracted with its own configuration, and the macro once
-# signoff/rxfe_macro.toml exists. A leaf whose configuration is missing stops the check: while
-# ocl and ptat are not drawn, run it as 'make budget-check LEAVES=core'.
+# each drawn leaf with its own configuration, then the macro
 LEAVES := core ocl ptat
-MACRO := $(if $(wildcard signoff/rxfe_macro.toml),build/extracted/rxfe.spice)
 
 budget-check: deps layout
 	for cell in $(LEAVES); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
-	$(if $(MACRO),signoff extract signoff/rxfe_macro.toml rxfe)
+	signoff extract signoff/rxfe_macro.toml rxfe
 	$(PYTHON) -m budget.check $(foreach cell,$(LEAVES),--extracted $(cell)=build/extracted/$(cell).spice) \
-		$(if $(MACRO),--macro $(MACRO))
+		--macro build/extracted/rxfe.spice
 
 # records outside CI: the crossings of the ranges, and the operating point against a power-up
 crossings: deps layout

@@ -231,3 +231,15 @@ files as plain subcircuits. It and the receiver's ``benches/stab.sp`` take their
 probes and measurements from one file, ``benches/stab_probe.inc``, so the two cannot drift
 apart. On the extracted ocl the phase margin is 87.4 deg at tt, 88.5 deg at ss_hot and
 85.5 deg at ff_cold.
+
+A planted fault's layout build failed beside another layout script
+------------------------------------------------------------------
+
+The first whole run of ``signoff/rxfe.toml`` with both layout faults ended in an error: the
+build of ``startup_injector_miswired`` stopped in ``make layout`` with "No such file or
+directory: '/tmp/bondpad_code_pre.py'". The kit's PCell library writes each of its
+preprocessed modules to a fixed name in the temporary folder, imports it and deletes it, so
+two layout scripts that load the library at the same moment delete each other's files. Here
+the other script was a second layout build on the same machine. ``layout/draw.py`` now points
+the temporary folder at a fresh folder of its own while the library loads, and removes it
+afterwards. Four ptat scripts started together then all finished.

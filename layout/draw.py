@@ -1,7 +1,9 @@
 """Drawing primitives shared by the layout scripts: the kit's PCells, wires, vias and port labels."""
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -9,7 +11,17 @@ import klayout.db as db
 sys.modules["pya"] = db
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them, so two scripts that start together break each other: each loads it in a
+# folder of its own.
+_temporary = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _temporary
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
