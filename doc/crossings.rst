@@ -33,35 +33,36 @@ configuration, plus the project's bound of 1 MHz on the loop's low corner.
 Results
 -------
 
-Every row passes at every crossing. The figures come from the extracted ``core`` (both TIAs
-and the post-amplifier, drawn by ``layout/core.py``) with ``ocl`` and ``ptat`` as
-schematics. They were made by ``make crossings``, which runs
-``signoff run records/crossings.toml`` and then ``python3 records/crossings_table.py``,
-which prints this table from that run's ``build/signoff/crossings``. The offset row gives
+Every row passes at every crossing. The figures come from the three extracted cells
+(``core``, ``ocl`` and ``ptat``, drawn by ``layout/core.py``, ``layout/ocl.py`` and
+``layout/ptat.py``) with the top nets' estimated loads. They were made by ``make crossings``
+on revision ed4da53, which runs ``signoff run records/crossings.toml`` and then
+``python3 records/crossings_table.py``, which prints this table from that run's
+``build/signoff/crossings``. The offset row gives
 mean - 3 sigma and mean + 3 sigma. Transimpedance is printed as a stretch row that gates
 nothing.
 
-==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
-Row             Limit                        Unit   ss_cold_high     ff_hot_low      ff_wcs_cold     ff_wcs_hot       ss_bcs_cold     ss_bcs_hot       Status
-==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
-bw              at least 7                   GHz    12.92            13.19           15.01           11.84            13.69           10.92            pass
-tia_stability   at most 2                    dB     0.1387           0.1146          0.1558          0.108            0.137           0.09364          pass
-ocl_stability   at most 1                    dB     0                0.2532          0.1951          0.206            0               0.1344           pass
-ocl_margin      at least 60                  deg    87.41            87.7            85.39           87.67            87.62           88.46            pass
-ocl_low_corner  at most 1                    MHz    0.1705           0.2482          0.2754          0.1871           0.2049          0.1523           pass
-startup         at least 0.95, at most 1.05  -      1                1               1               1                1               1                pass
-vce             at most 1.5                  V      1.174            1.194           1.154           1.189            1.183           1.218            pass
-offset          at least -3, at most 3       mV     -0.624 / +0.812  -0.697 / +1.08  -0.61 / +0.794  -0.585 / +0.893  -0.62 / +0.804  -0.613 / +0.813  pass
-zt              at least 60                  dBohm  61.95            62.4            63.55           64.61            59.28           60.92            stretch, missed
-==============  ===========================  =====  ===============  ==============  ==============  ===============  ==============  ===============  ===============
+==============  ===========================  =====  ===============  ===============  ===============  ===============  ==============  ===============  ===============
+Row             Limit                        Unit   ss_cold_high     ff_hot_low       ff_wcs_cold      ff_wcs_hot       ss_bcs_cold     ss_bcs_hot       Status
+==============  ===========================  =====  ===============  ===============  ===============  ===============  ==============  ===============  ===============
+bw              at least 7                   GHz    12.51            12.88            14.5             11.54            13.23           10.69            pass
+tia_stability   at most 2                    dB     0.1342           0.1103           0.1509           0.1044           0.1316          0.09025          pass
+ocl_stability   at most 1                    dB     0                0.2323           0.166            0.1957           0               0.1179           pass
+ocl_margin      at least 60                  deg    87.65            87.83            85.67            87.78            87.85           88.56            pass
+ocl_low_corner  at most 1                    MHz    0.1545           0.236            0.259            0.1796           0.1841          0.1419           pass
+startup         at least 0.95, at most 1.05  -      1                1                1                1                1               1                pass
+vce             at most 1.5                  V      1.175            1.192            1.155            1.19             1.182           1.217            pass
+offset          at least -3, at most 3       mV     -0.834 / +0.774  -0.937 / +0.863  -0.828 / +0.764  -0.853 / +0.816  -0.83 / +0.765  -0.841 / +0.782  pass
+zt              at least 60                  dBohm  61.96            62.38            63.56            64.62            59.26           60.91            stretch, missed
+==============  ===========================  =====  ===============  ===============  ===============  ===============  ==============  ===============  ===============
 
-The lowest bandwidth is 10.92 GHz, with slow transistors and fast passives at 85 C. The
+The lowest bandwidth is 10.69 GHz, with slow transistors and fast passives at 85 C. The
 widest offset is at fast and hot on the low supply, where the offset loop's gain at 10 Hz
 is lowest.
 
-Transimpedance falls to 59.28 dBohm at ss_bcs_cold, where the bcs rsil makes RF small, and
-to 60.92 dBohm at ss_bcs_hot. The specification holds transimpedance at the typical corner
-alone (62.46 dBohm there), so no row fails, but a user who needs 60 dBohm over the whole
+Transimpedance falls to 59.26 dBohm at ss_bcs_cold, where the bcs rsil makes RF small, and
+to 60.91 dBohm at ss_bcs_hot. The specification holds transimpedance at the typical corner
+alone (62.45 dBohm there), so no row fails, but a user who needs 60 dBohm over the whole
 range of the passives' spread should know that one crossing gives 0.7 dB less.
 
 The same ``ac`` and ``stab`` benches at 2.625 V on the four transistor-against-passive
