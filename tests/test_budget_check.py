@@ -273,8 +273,11 @@ def test_each_cell_has_its_own_rows():
                  for estimate in read_estimates(ROOT / "budget" / "estimates.csv")}
     assert estimates["core", "xpa.ep"] == pytest.approx(38.0)
     assert estimates["core", "xpa.en"] == pytest.approx(42.0)
-    for net in ("gatep", "gaten", "vsteerp", "vsteern"):
+    for net in ("gatep", "gaten"):
         assert estimates["ocl", net] == pytest.approx(20.0)
+    # each steering net carries four bottom plates of the integrating MIM units
+    for net in ("vsteerp", "vsteern"):
+        assert estimates["ocl", net] == pytest.approx(220.0)
     # the core and the ocl both load vsteerp, each with a row of its own
     assert estimates["core", "vsteerp"] == pytest.approx(6.0)
 
@@ -375,7 +378,7 @@ def test_the_receivers_shared_nets():
     # the core's row and the top wire on each output, and three loads on each steering line
     assert variables["cw_outp+xcore.outp"].femtofarads == pytest.approx(12.0)
     assert variables["cw_outp__outn+xcore.outp__outn"].nodes == ("outp", "outn")
-    assert variables["cw_vsteerp+xcore.vsteerp+xol.vsteerp"].femtofarads == pytest.approx(40.0)
+    assert variables["cw_vsteerp+xcore.vsteerp+xol.vsteerp"].femtofarads == pytest.approx(6.0 + 220.0 + 14.0)
     assert variables["cw_vbt+xbias.vbt+xcore.vbt"].nodes == ("vbt", "0")
     assert variables["xcore.xpa.en"].femtofarads == pytest.approx(42.0)
     assert variables["xol.gatep"].nodes == ("xol.gatep", "0")
