@@ -92,3 +92,18 @@ def test_a_wire_on_an_inner_net_is_seen(tmp_path):
     wires.write_text((ROOT / "cells/rxfe_wires.sp").read_text() + "cw_outs xcore.outs gnd 1f\n")
     nets = {net for words in instances(ROOT / "cells/rxfe.sp").values() for net in words[:-1]}
     assert not all({net_a, net_b} <= nets for _, net_a, net_b, _ in wire_cards(wires))
+
+
+# The amplifier's loop bench opens the bias wires between laol and la
+LA_OPENED = {"biasxp": "biasp", "biasxn": "biasn"}
+
+
+def test_la_stab_wiring_matches_la_ac():
+    stab = {name: [LA_OPENED.get(word, word) for word in words]
+            for name, words in instances(ROOT / "benches/la_stab.sp").items()}
+    assert stab == instances(ROOT / "benches/la_ac.sp")
+
+
+def test_la_stab_opens_both_bias_wires():
+    laol = instances(ROOT / "benches/la_stab.sp")["xlaol"]
+    assert "biasxp" in laol and "biasxn" in laol
