@@ -3,7 +3,7 @@
 
 * input coupling, top plates towards rxfe
 * 1.6 pF and 200 kohm alone would turn over at 0.5 MHz, but stage 1's own input
-* resistance, about 16 kohm a side, shunts the resistors and moves the corner to 2.4 MHz.
+* resistance, about 58 kohm a side, shunts the resistors and moves the corner to 2.2 MHz.
 xcinp inp bp cap_cmim w=32.7u l=32.7u
 xcinn inn bn cap_cmim w=32.7u l=32.7u
 xrbp biasp bp gnd rhigh w=0.5u l=61.7u b=0 $ 200k; stage 1's base current drops about 0.17 V on it

@@ -27,9 +27,9 @@ xmsfsp shiftsinkp nbias gnd gnd sg13_lv_nmos w=2u l=20u ng=1 as=0.8p ad=0.8p ps=
 xmsfsn shiftsinkn nbias gnd gnd sg13_lv_nmos w=2u l=20u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * input pair
-* Seen through the bias resistors the amplifier's DC gain is only about 2.5, since stage
-* 1's input resistance is near 16 kohm a side. 0.5 uA a side on 10 pF crosses near 0.4 MHz,
-* well under the 2.4 MHz pole of the coupling network.
+* Seen through the bias resistors the amplifier's DC gain is only about 6, since stage 1's
+* input resistance is near 58 kohm a side. 0.5 uA a side on 10 pF crosses near 0.4 MHz,
+* well under the 2.2 MHz pole of the coupling network.
 xmtail source pbias vcc vcc sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ 1 uA
 xmipa intp shiftp source source sg13_lv_pmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 xmipb intp shiftp source source sg13_lv_pmos w=10u l=4u ng=1 as=4p ad=4p ps=20.8u pd=20.8u

@@ -149,6 +149,8 @@ Other targets:
 | `core` | in outp outn vsteerp vsteern vbt vbs vcc gnd | tia_pair and postamp with the outs and outr wires, the drawn cell |
 | `ocl` | senp senn vsteerp vsteern vbt vcc gnd | Gm-C integrator, 192 um2 pmos input pair, common-mode feedback, output clamp, 18.6 pF |
 | `ptat` | vbt vbs vcc gnd | delta-Vbe cell 2:16, rsil resistor, cascoded collectors, current-sensing start-up |
+| `la` | inp inn outp outn tapp tapn biasp biasn sq vbt vcc gnd | limiting amplifier behind rxfe, first cut at tt: 1.6 pF and 200 kohm a side, three npn stages and a CML output into 50 fF, a mute pair on `sq` (`doc/la.rst`) |
+| `laol` | senp senn biasp biasn vbt vcc gnd | the amplifier's Gm-C offset loop: hv nmos input followers, lv pmos pair, 10 pF, pmos followers to the bias |
 
 Each device of `tia` and `postamp` is split into two halves (suffixes a and b), so that the
 layout can place them in common-centroid order and LVS compares them one to one.
