@@ -53,14 +53,14 @@ muted, so an sg13_hv cascode, whose gate sits on stage 1's quiet common-mode nod
 
 The kit's npn13G2 has 28.5 ohm of emitter resistance at Nx=1, which degenerates a small
 device as much as its own 1/gm at 1 mA. We therefore chose the number of units and their
-current stage by stage, with a search over a few thousand schematic variants at a fixed bias,
-for the most bandwidth at 32 dB and under 10 mA. The MIM in stage 3 adds a zero near the
-output pole and flattens the response.
+current stage by stage, with a search over a few thousand schematic variants at a fixed
+bias, for the most bandwidth at 32 dB and under 10 mA. The MIM in stage 3 adds a zero near
+the output pole and flattens the response.
 
 ``sq`` (1.2 V logic) drives one sg13_lv nmos that pulls a 1.2 V divider node to ground. That
 node holds an hv nmos on, which keeps the mute node about 1 V under vcc. With ``sq`` high
-the mute node rises to near vcc, and two mute npns on ``outp`` and the output tail take the whole
-tail, so ``outp - outn`` sits at about -250 mV at tt whatever the input.
+the mute node rises to near vcc, and two mute npns on ``outp`` and the output tail take the
+whole tail, so ``outp - outn`` sits at about -250 mV at tt whatever the input.
 
 Levels
 ------
@@ -168,9 +168,9 @@ and ``--corner ff_cold`` on revision 91653e5.
      -
      - 0.69
 
-The least tail drain is 0.39 V at ss_cold (the output cascode's own drain to source),
-and every collector stays above its base. At ss_hot the stage 1 tail falls to 0.30 V, since the base current through the bias
-resistors grows as beta falls.
+The least tail drain is 0.39 V at ss_cold (the output cascode's own drain to source), and
+every collector stays above its base. At ss_hot the stage 1 tail falls to 0.30 V, since the
+base current through the bias resistors grows as beta falls.
 
 Offset loop
 -----------
@@ -318,22 +318,23 @@ The output swing is 585 mVpp under 1 mApp, and the tails keep at least 0.41 V th
 Open items
 ----------
 
-The low corner is 7 MHz against 1 MHz. Stage 1's input resistance, beta times about 70
-ohm, shunts the 200 kohm bias resistors, so the coupling corner is near 2.2 MHz, and the
-HBTs' self-heating takes about 2 dB off the gain below 30 MHz. With ``selft=0`` on the
-amplifier's HBTs the step is gone and the ``la_ac`` corner falls to 1.5 MHz, a little under
-the coupling corner, since the loop's response rises just above its crossover. A 1 MHz corner needs either a higher input
-resistance at stage 1 or several times the coupling capacitance, which the 35 fF input
-budget does not allow with the MIM's bottom plate at 15 fF.
+The low corner is 7 MHz against 1 MHz. Stage 1's input resistance, beta times about 70 ohm,
+shunts the 200 kohm bias resistors, so the coupling corner is near 2.2 MHz, and the HBTs'
+self-heating takes about 2 dB off the gain below 30 MHz. With ``selft=0`` on the amplifier's
+HBTs the step is gone and the ``la_ac`` corner falls to 1.5 MHz, a little under the coupling
+corner, since the loop's response rises just above its crossover. A 1 MHz corner needs
+either a higher input resistance at stage 1 or several times the coupling capacitance, which
+the 35 fF input budget does not allow with the MIM's bottom plate at 15 fF.
 
-The tap offset is 4.9 mV sigma against 0.17 mV. The loop nulls the outputs, so the tap
-keeps the offset of stage 2 and what follows it, divided by the gains in between. The kit
-gives each HBT instance 10 % of emitter area mismatch whatever its size, 2.6 mV of Vbe
-sigma a unit, so no practical number of units in stage 2 reaches the target. A loop that senses the tap would leave the outputs with stage 2's offset times 13,
-which the jitter budget cannot take. The plan's two figures need a second correction point,
-for example a small loop from the tap into stage 2's loads.
+The tap offset is 4.9 mV sigma against 0.17 mV. The loop nulls the outputs, so the tap keeps
+the offset of stage 2 and what follows it, divided by the gains in between. The kit gives
+each HBT instance 10 % of emitter area mismatch whatever its size, 2.6 mV of Vbe sigma a
+unit, so no practical number of units in stage 2 reaches the target. A loop that senses the
+tap would leave the outputs with stage 2's offset times 13, which the jitter budget cannot
+take. The plan's two figures need a second correction point, for example a small loop from
+the tap into stage 2's loads.
 
 At ss_hot the gain is 25.4 dB against the plan's 26 dB for every corner, and the stage 1
 tail sits at 0.30 V. With the supply raised to 2.625 V at ss_hot, an HBT reaches 1.61 V
-under 1 mApp, so the levels need another look with the corners. The amplifier and its loop take 25.2 mW of the 30 mW that the plan
-gives to them and the detector together.
+under 1 mApp, so the levels need another look with the corners. The amplifier and its loop
+take 25.2 mW of the 30 mW that the plan gives to them and the detector together.
