@@ -5,17 +5,17 @@ CONFIG := signoff/rxfe.toml
 CELLS := core ocl ptat rxfe
 GDS := $(CELLS:%=build/layout/%.gds)
 
-.PHONY: deps sim check test model layout rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet eye31 bathtub sensitivity overload-sweep clean
+.PHONY: deps sim check test model layout logic rules signoff pending stimulus sens budget budget-check picture crossings opramp datasheet eye31 bathtub sensitivity overload-sweep clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # main job: ac and prbs at the typical corner, on the drawn core
-sim: deps layout
+sim: deps layout logic
 	signoff sim $(CONFIG) ac prbs --corner tt
 
 # what CI runs
-check: deps model layout rules test signoff pending
+check: deps model layout logic rules test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -31,6 +31,11 @@ layout:
 	$(PYTHON) -m layout.ocl build/layout/ocl.gds
 	$(PYTHON) -m layout.ptat build/layout/ptat.gds
 	$(PYTHON) -m layout.rxfe build/layout/rxfe.gds
+
+# the loss-of-signal logic for d_cosim; the logic bench compiles its own copies
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/los_ctrl_cosim rtl/los_ctrl_cosim.sv rtl/los_ctrl.sv
 
 rules: layout
 	for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds || exit 1; done

@@ -110,8 +110,8 @@ transistors and fast passives at -40 C.
 ## Commands
 
 Both commands install the Python packages they need (numpy, scipy, pytest, klayout) and run
-from the repository's root on a machine with ngspice, OpenVAF, Magic, Netgen, KLayout's Python module,
-the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
+from the repository's root on a machine with ngspice, OpenVAF, Icarus Verilog, Magic, Netgen, KLayout's
+Python module, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
 
     make sim      # main job: the ac and prbs benches at tt, with their figures
     make check    # the tests: layout and its rules, Python tests, signoff run on every configuration, the open items
@@ -136,6 +136,7 @@ Other targets:
 | `make picture` | the layout's PNG, `doc/core_layout.png` |
 | `make stimulus` | writes the PRBS7 current sources `benches/prbs7_*.inc` |
 | `make model` | compiles the Verilog-A model (`build/model/rxfe.osdi`) |
+| `make logic` | compiles the loss-of-signal logic for ngspice's d_cosim (`build/logic/los_ctrl_cosim`) |
 | `make eye31`, `make bathtub`, `make sensitivity`, `make overload-sweep` | records on the model, outside CI (`doc/model_records.rst`) |
 | `make datasheet` | writes `doc/datasheet.md`, its plots and this README's results table from the last whole `make signoff` |
 
@@ -254,6 +255,57 @@ BER 1e-12 and an overload sweep from 20 uApp to 1 mApp) are make targets outside
 their results in `doc/model_records.rst`. They come from the model, and the noise in their
 transients is an estimate from `.noise`.
 
+## Loss-of-signal logic
+
+The limiting amplifier and its loss-of-signal detector follow rxfe in the receiver `rx`, which
+is still a first cut at tt. The detector's comparator gives `det`, high while light is present,
+and `rtl/los_ctrl.sv` turns it into the link's `los`. It runs from the link chip's 1.2 V supply
+on a 156.25 MHz clock.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | 156.25 MHz clock |
+| `rst_n` | in | asynchronous reset, active low, which sets `los` at once and is released on `clk` through two flops |
+| `det` | in | detector output, asynchronous to `clk`, high while light is present |
+| `sq_en` | in | enables the squelch |
+| `tsel[1:0]` | in | hold count N: 4, 256, 4096 or 8192 cycles for 00, 01, 10, 11 |
+| `los` | out | loss of signal, high while no light is seen |
+| `sq` | out | `sq_en & los`, mutes the limiting amplifier |
+
+`det` passes a two-flop synchroniser. A 13-bit counter then runs while the synchronised `det`
+disagrees with `los` (low while `los` is clear, high while it is set) and restarts on any cycle
+in which they agree. When it has counted N cycles, `los` toggles, so a change of `det` that
+lasts reaches `los` on the (N + 2)th rising edge of `clk`, and a glitch of fewer than N cycles
+is ignored. After a reset is released with `det` steady it takes N + 4 edges, the two extra
+ones being the reset's own flops. With `tsel` = 11 a loss of light shows at `los` 52.4 us
+(8194 cycles) after `det` falls.
+
+The `logic` bench (`python3 -m logic.bench`, a command bench with no corners) compiles two
+testbenches with Icarus in its run folder and prints `failures` and `unknowns`, the rows
+`logic_bench` and `logic_reset`. Any compile error, crash or missing summary line stops it
+without a figure.
+
+- `logic/los_ctrl_tb.sv` drives a model of the detector: a comparator on the light's amplitude
+  with 8 uApp to assert and 11.3 uApp to deassert, delayed by 15 clock periods. Light moves
+  only 0.4 to 6.0 ns after a rising edge, so the synchroniser's latency is exact. For every
+  `tsel` and `sq_en` it lets the light return and fail, drops it between two edges, for one
+  cycle, for N - 1 and for exactly N cycles, flashes it in the dark, and resets halfway through
+  a count in both directions. Every change of `los` must come on its expected cycle, and `sq`
+  is compared with `sq_en & los` at each falling edge.
+- `logic/los_ctrl_reset_tb.sv` starts 16 copies (every `tsel`, `sq_en` and `det` level) with
+  unknown flops, `rst_n` and `det`, and counts unknown `los` and `sq` at four points a cycle from
+  just after the reset for three runs of the longest count, a second reset with `det` unknown
+  included.
+
+On this revision `signoff sim signoff/rxfe.toml logic --corner tt` gives 0 failures in 710,088
+checks and 0 unknowns in 3,152,672 samples. The planted fault `los_count_one_bit_short` declares
+the counter 12 bits wide, so the count of 8192 never ends, and the bench reports 8 failures.
+
+For the transistor benches, `make logic` compiles `rtl/los_ctrl_cosim.sv`, which packs the
+ports into one input vector `[clk rst_n det sq_en tsel1 tsel0]` and one output vector
+`[los sq]`, in the order of the XSPICE port lists. `tests/cases/los_ctrl_cosim.sp` shows the use
+with one 0.6 V threshold in the adc_bridge.
+
 ## Repository
 
 | Folder | Contents |
@@ -263,6 +315,8 @@ transients is an estimate from `.noise`.
 | `layout/` | the core's KLayout script, the rules script, the picture script |
 | `measure/` | PRBS stimulus, eye and noise-share measurements (bench post scripts), the records' measurements |
 | `model/` | the Verilog-A model, its bench and fitting code, the model's decks |
+| `rtl/` | the loss-of-signal logic and its d_cosim wrapper, SystemVerilog |
+| `logic/` | the logic bench: its testbenches and the script that runs them |
 | `budget/` | estimates, sensitivities, bounds, budget-check and the budget bench |
 | `spice/` | the ngspice runner and figure reader, and the TOML reader, shared by the budget, the model bench, the records and the datasheet |
 | `signoff/` | the configurations, the locked limits and the open items |
