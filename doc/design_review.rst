@@ -3,7 +3,8 @@ Design review
 
 The plan was checked for faults before any circuit existed, from the requirements and the
 plan alone, once more after the first cut (rows S1 and S2), and again when the signal path
-became one drawn cell (rows R17 to R21). Each row below is a failing case that could be
+became one drawn cell (rows R17 to R21) and when the offset loop and the bias cell were drawn
+(row R26). Each row below is a failing case that could be
 shown, with its severity, the fix (or why there is none) and the test or run that covers it
 now.
 
@@ -178,3 +179,19 @@ now.
        estimates table and the corner names. budget-check recomputes it.
      - ``tests/test_budget_check.py``: a changed value makes the table stale, a changed
        comment does not.
+   * - R26
+     - Once ocl and ptat are drawn, the startup bench's reads of device currents by instance
+       name give no value (extraction renumbers devices), and both circuit faults patch
+       schematics that no bench simulates any more.
+     - serious
+     - The faults patch the layout scripts and rebuild with ``make layout``:
+       ``ocl_integrator_short`` draws the eight integrating MIM units at a tenth of their
+       length, ``startup_injector_miswired`` draws the injector's drain onto the cascode
+       line. The startup bench reads the ``start`` net's voltage and takes the start-up
+       branch's current from copies of its two devices driven by the extracted nets. Each
+       script labels every inner net that a bench, nodeset or fault reaches.
+     - ``faults`` check of ``signoff run signoff/rxfe.toml`` on three extracted cells:
+       ``startup_injector_miswired`` gives a start-up ratio of 2.9e-7 at ss_cold and fails
+       ``startup`` at all five corners; ``ocl_integrator_short`` moves the low corner to
+       1.66 MHz at ff_cold and fails ``ocl_low_corner`` at three corners (run of revision
+       d07b09d). Every row of that run reads "met" on the extracted cells.

@@ -3,15 +3,15 @@
 # rxfe datasheet
 
 rxfe is a 10 Gb/s optical receiver front end on IHP SG13G2. It takes a photodiode's current
-to a differential voltage with 62.46 dBohm of transimpedance and 13.20 GHz of bandwidth at the
+to a differential voltage with 62.45 dBohm of transimpedance and 12.83 GHz of bandwidth at the
 typical corner, from one 2.5 V supply, -40 to 85 C. A shunt-feedback npn TIA and its replica
 feed a degenerated post-amplifier with split tails. A Gm-C loop cancels the offset and the
 mean photocurrent through steered sinks at the TIA inputs, and a self-biased PTAT cell with
-start-up biases every block. The signal path is drawn as one cell, `core`, and the figures
-below come from its extracted netlist, with the offset loop and the bias cell simulated from
-their schematics.
+start-up biases every block. All three blocks are drawn (the signal path as `core`, the
+offset loop as `ocl`, the bias as `ptat`) and placed in one macro, and the figures below come
+from their extracted netlists.
 
-Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision b34efa8, verdict PASS, unless it says otherwise.
+Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision d07b09d, verdict OPEN, unless it says otherwise.
 
 ## Block diagram
 
@@ -53,36 +53,42 @@ The corners are tt (27 C, 2.5 V), ss_cold and ss_hot (slow MOS, worst-case passi
 ## Electrical characteristics
 
 Each figure is the worst value at that corner, the one nearest its limit. Mismatch rows give
-the worst sample, and offset rows the bounds of mean +- 3 sigma. "extracted core" means the
-core from `build/layout/core.gds` (capacitance only) with `ocl` and `ptat` as schematics,
-read from each run's netlist. signoff's own status says "on the schematic" for such rows,
-because part of the netlist is schematic.
+the worst sample, and offset rows the bounds of mean +- 3 sigma. The netlist column names the
+cells that each bench simulated as extracted (capacitance only, from `build/layout/*.gds`),
+read from each run's netlist.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Differential transimpedance at 100 MHz | at least 60 | 62.46 |  |  |  |  | dBohm | extracted core | met on the schematic |
-| -3 dB bandwidth of the differential transimpedance | at least 7 | 13.20 | 12.40 | 9.904 | 17.49 | 14.32 | GHz | extracted core | met on the schematic |
-| Largest HBT collector-emitter voltage, operating point and 20 uApp PRBS7, at 2.625 V | at most 1.5 | 1.187 | 1.174 | 1.211 | 1.160 | 1.194 | V | extracted core | met on the schematic |
-| Input-referred noise current: output noise to 7 GHz over midband transimpedance | at most 2 | 1.498 |  |  |  |  | uA | extracted core | met on the schematic |
-| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.4266 | 0.4326 | 0.1618 | 0.2759 | 0.3489 | ps | extracted core | met on the schematic |
-| Differential output offset after cancellation, untrimmed, mean +- 3 sigma | -3 to 3 | -0.6104 / 0.7932 |  |  |  |  | mV | extracted core | met on the schematic |
-| Supply power | at most 40 | 36.10 |  |  |  |  | mW | extracted core | met on the schematic |
-| Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre, typical corner | at most 0 | 0 |  |  |  |  |  | extracted core | met on the schematic |
-| Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core | met on the schematic |
-| Peaking of the TIA output over its 100 MHz value (2 dB is about 47 degrees of phase margin in a two-pole loop) | at most 2 | 0.1327 | 0.1321 | 0.09185 | 0.1706 | 0.1221 | dB | extracted core | met on the schematic |
-| Peaking of the differential response near the offset loop's low corner, over its midband value | at most 1 | 0.09567 | 0.000 | 0.09928 | 0.05516 | 0.1394 | dB | extracted core | met on the schematic |
-| PTAT current after a slow 0 to VCC ramp from rest, over its value at the intended operating point | 0.95 to 1.05 | 1.000 | 0.9999 | 1.000 | 1.000 | 1.000 |  | schematic | met on the schematic |
-| Bandwidth of the Verilog-A model against the transistors, as a percentage error | at most 10 | 0.2522 |  |  |  |  | % | model against extracted core | met on the schematic |
-| Bandwidth that budget-check predicts against the extracted simulation, as a percentage error | at most 10 | 0.6581 |  |  |  |  | % | extracted core | met |
-| -3 dB bandwidth, typical corner (stretch) | at least 9 | 13.20 |  |  |  |  | GHz | extracted core | met on the schematic (stretch) |
-| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.588 | 2.011 | 6.484 | 0.4547 | 0.9926 | ps | extracted core | met on the schematic (stretch) |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.707 |  |  |  |  | ps | extracted core | met on the schematic |
-| Differential output offset after cancellation, untrimmed, mean +- 3 sigma, slow hot and fast cold | -3 to 3 |  |  | -0.6010 / 0.7701 | -0.6151 / 0.7693 |  | mV | extracted core | met on the schematic |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.634 | 1.621 |  | ps | extracted core | met on the schematic |
-| Largest HBT collector-emitter voltage under 1 mApp PRBS7 overload, at 2.625 V | at most 1.5 | 1.388 | 1.444 | 1.374 | 1.401 | 1.310 | V | extracted core | met on the schematic |
-| Low corner of the offset-cancellation loop | at most 1 | 0.2148 | 0.1523 | 0.1175 | 0.4006 | 0.2644 | MHz | extracted core | met on the schematic |
-| Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 4.507 |  |  |  |  | % | extracted core | met |
-| Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 87.25 | 87.63 | 88.44 | 85.26 | 87.41 | deg | extracted core | met on the schematic |
+| Differential transimpedance at 100 MHz | at least 60 | 62.45 |  |  |  |  | dBohm | extracted core, ocl, ptat | met |
+| -3 dB bandwidth of the differential transimpedance | at least 7 | 12.83 | 12.01 | 9.666 | 16.80 | 13.94 | GHz | extracted core, ocl, ptat | met |
+| Largest HBT collector-emitter voltage, operating point and 20 uApp PRBS7, at 2.625 V | at most 1.5 | 1.187 | 1.175 | 1.212 | 1.159 | 1.192 | V | extracted core, ocl, ptat | met |
+| Input-referred noise current: output noise to 7 GHz over midband transimpedance | at most 2 | 1.486 |  |  |  |  | uA | extracted core, ocl, ptat | met |
+| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.4010 | 0.3958 | 0.1165 | 0.2807 | 0.3452 | ps | extracted core, ocl, ptat | met |
+| Differential output offset after cancellation, untrimmed, mean +- 3 sigma | -3 to 3 | -0.8381 / 0.7754 |  |  |  |  | mV | extracted core, ocl, ptat | met |
+| Supply power | at most 40 | 36.07 |  |  |  |  | mW | extracted core, ocl, ptat | met |
+| Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre, typical corner | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat | met |
+| Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat | met |
+| Peaking of the TIA output over its 100 MHz value (2 dB is about 47 degrees of phase margin in a two-pole loop) | at most 2 | 0.1275 | 0.1280 | 0.08856 | 0.1637 | 0.1167 | dB | extracted core, ocl, ptat | met |
+| Peaking of the differential response near the offset loop's low corner, over its midband value | at most 1 | 0.07665 | 0.000 | 0.09129 | 0.01351 | 0.1179 | dB | extracted core, ocl, ptat | met |
+| PTAT current after a slow 0 to VCC ramp from rest, over its value at the intended operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | extracted ptat | met |
+| Bandwidth of the Verilog-A model against the transistors, as a percentage error | at most 10 | 0.4833 |  |  |  |  | % | model against extracted core, ocl, ptat | met |
+| Bandwidth that budget-check predicts against the extracted simulation, as a percentage error | at most 10 | 1.187 |  |  |  |  | % | extracted core, ocl, ptat | met |
+| Failures of the loss-of-signal logic's self-checking bench around a model of the detector | at most 0 |  |  |  |  |  |  |  | not measured |
+| Outputs of the loss-of-signal logic left unknown after reset, Icarus | at most 0 |  |  |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic at the slow corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
+| Worst hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
+| Worst setup slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
+| Worst hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
+| Violations of the routed logic: routing DRC, unrouted nets, antenna, and the kit's DRC on its GDS | at most 0 |  |  |  |  |  |  |  | not measured |
+| -3 dB bandwidth, typical corner (stretch) | at least 9 | 12.83 |  |  |  |  | GHz | extracted core, ocl, ptat | met (stretch) |
+| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.741 | 2.369 | 6.601 | 0.5618 | 1.091 | ps | extracted core, ocl, ptat | met (stretch) |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.485 |  |  |  |  | ps | extracted core, ocl, ptat | met |
+| Differential output offset after cancellation, untrimmed, mean +- 3 sigma, slow hot and fast cold | -3 to 3 |  |  | -0.6723 / 0.7480 | -0.6996 / 0.7495 |  | mV | extracted core, ocl, ptat | met |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.316 | 1.372 |  | ps | extracted core, ocl, ptat | met |
+| Largest HBT collector-emitter voltage under 1 mApp PRBS7 overload, at 2.625 V | at most 1.5 | 1.388 | 1.443 | 1.371 | 1.403 | 1.313 | V | extracted core, ocl, ptat | met |
+| Low corner of the offset-cancellation loop | at most 1 | 0.2012 | 0.1375 | 0.1102 | 0.3741 | 0.2511 | MHz | extracted core, ocl, ptat | met |
+| Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 8.132 |  |  |  |  | % | extracted core, ocl, ptat | met |
+| Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 87.40 | 87.86 | 88.52 | 85.58 | 87.54 | deg | extracted core, ocl, ptat | met |
 
 ![transimpedance at the five corners](datasheet_zt.png)
 
@@ -98,38 +104,38 @@ into current, and below 1 MHz, where the offset loop takes the transimpedance aw
 ## Behavioural model
 
 `model/rxfe.va` has the same pins. The `model` bench fits its parameters to the extracted
-core at tt (two poles fitted to the response, noise density, the loop's low corner and DC
+cells at tt (two poles fitted to the response, noise density, the loop's low corner and DC
 gain, output limiting) and then runs the model on the same benches. The photodiode network
 stays outside the model, so the model holds for the 150 fF, 25 ohm photodiode that it was
 fitted with.
 
-| Figure | Extracted core | Model | Unit |
+| Figure | Extracted cells | Model | Unit |
 |---|---|---|---|
-| Midband transimpedance | 62.46 | 62.46 | dBohm |
-| -3 dB bandwidth | 13.20 | 13.17 | GHz |
-| Offset loop's low corner | 0.2148 | 0.2155 | MHz |
-| Offset loop's drop at 10 Hz (1 + T0) | 62.63 | 62.61 | dB |
-| Output offset at 10 uA | 0.009784 | 0.009784 | mV |
-| Input-referred noise to 7 GHz | 1.498 | 1.498 | uA |
-| Half swing for 0.5 mA steps | 0.5712 | 0.5710 | V |
-| Bandwidth error (row model_bw) | | 0.2522 | % |
+| Midband transimpedance | 62.45 | 62.45 | dBohm |
+| -3 dB bandwidth | 12.83 | 12.77 | GHz |
+| Offset loop's low corner | 0.2012 | 0.2018 | MHz |
+| Offset loop's drop at 10 Hz (1 + T0) | 62.72 | 62.70 | dB |
+| Output offset at 10 uA | 0.009671 | 0.009671 | mV |
+| Input-referred noise to 7 GHz | 1.486 | 1.486 | uA |
+| Half swing for 0.5 mA steps | 0.5704 | 0.5703 | V |
+| Bandwidth error (row model_bw) | | 0.4833 | % |
 
 Parameters written by that run (SI units):
 
 | Parameter | Value |
 |---|---|
-| zt | 1327 |
-| f0 | 1.153e+10 |
-| q | 0.8727 |
-| fl | 2.148e+05 |
-| loopgain | 1353 |
-| vos | -1.849e-08 |
-| irn | 1.719e-11 |
-| vlim | 0.9373 |
+| zt | 1326 |
+| f0 | 1.14e+10 |
+| q | 0.8464 |
+| fl | 2.012e+05 |
+| loopgain | 1367 |
+| vos | -2.076e-08 |
+| irn | 1.715e-11 |
+| vlim | 0.9345 |
 | vin | 0.873 |
 | rin | 1 |
-| vcm | 1.05 |
-| idd | 0.01445 |
+| vcm | 1.051 |
+| idd | 0.01444 |
 
 Long records on the model (PRBS31 eyes with noise, the BER bathtub, the sensitivity at
 BER 1e-12 and an overload sweep) are in `doc/model_records.rst`. They come from the model, and
@@ -137,9 +143,27 @@ the noise in their transients is an estimate from `.noise`.
 
 ## Layout
 
-The core measures 14,266 um2. Its DRC in the kit's deck, its LVS and its extraction are
-judged by `signoff run signoff/core.toml` on the sources of revision b34efa8, verdict PASS.
+The receiver is one macro, `rxfe`, of 163.2 x 329.7 um (0.0538 mm2),
+with its five pins on Metal3 at the edges: in, gnd and vcc on the left, outp and outn on the
+right. `make layout` draws it with its LEF abstract (`build/layout/rxfe.lef`, the pins and an
+obstruction over the rest). The core sits at the bottom, the offset loop above it and the
+bias cell on top, and the top nets run in a channel on each side. The extracted macro, top
+wires included, gives a bandwidth of 12.81 GHz at tt, 9.64 GHz at ss_hot, 16.81 GHz at ff_cold (`signoff run signoff/rxfe_macro.toml`).
 
-![core layout](core_layout.png)
+Each drawn cell is judged by a configuration of its own (the kit's DRC deck, LVS, extraction,
+one row on that cell alone):
 
-The picture comes from `make picture`, on the GDS that `make layout` draws.
+| Cell | Area (um2) | Configuration | Verdict, revision |
+|---|---|---|---|
+| core | 14,286 | signoff/core.toml | PASS, d07b09d |
+| ocl | 17,678 | signoff/ocl.toml | PASS, d07b09d |
+| ptat | 5,018 | signoff/ptat.toml | PASS, d07b09d |
+| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, d07b09d |
+
+![macro layout](rxfe_layout.png)
+
+| core | ocl | ptat |
+|---|---|---|
+| ![core](core_layout.png) | ![ocl](ocl_layout.png) | ![ptat](ptat_layout.png) |
+
+The pictures come from `make picture`, on the GDS that `make layout` draws.
