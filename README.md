@@ -129,7 +129,7 @@ verdict is SIGNOFF OPEN. The list holds the rows of the loss-of-signal logic and
 the limiting amplifier, which are not built yet, so `signoff/rxfe.toml` ends in SIGNOFF OPEN.
 The configurations of the drawn cells and of the macro end in SIGNOFF PASS on the run that the
 results table names. `.ci/run` runs `make check`. On a clean clone of this revision it took
-CI_TIME on an 8-core machine, pip installs included.
+1158 s on an 8-core machine that other simulations shared at the time, pip installs included.
 
 Other targets:
 
