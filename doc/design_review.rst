@@ -3,8 +3,9 @@ Design review
 
 The plan was checked for faults before any circuit existed, from the requirements and the
 plan alone, once more after the first cut (rows S1 and S2), and again when the signal path
-became one drawn cell (rows R17 to R21) and when the offset loop and the bias cell were drawn
-(row R26). Each row below is a failing case that could be
+became one drawn cell (rows R17 to R21), when the plan of the limiting amplifier and the
+loss-of-signal detection was written (rows R22 to R25), and when the offset loop and the bias
+cell were drawn (row R26). Each row below is a failing case that could be
 shown, with its severity, the fix (or why there is none) and the test or run that covers it
 now.
 
@@ -179,6 +180,45 @@ now.
        estimates table and the corner names. budget-check recomputes it.
      - ``tests/test_budget_check.py``: a changed value makes the table stale, a changed
        comment does not.
+   * - R22
+     - rxfe's outputs sit near 1.05 V at tt and 0.90 V at ss_cold, so a DC-coupled npn pair
+       behind them has its tail's drain at 0.17 V at tt and below zero at ss_cold.
+     - serious
+     - The amplifier's input is AC coupled (1.6 pF and 200 kohm a side) onto a bias of 1.3 V
+       or more that ``laol`` sets.
+     - ``la_ac``, fed from rxfe's own outputs, prints every tail's drain voltage (row
+       ``la_tails``, at least 0.3 V) and ``la_tran`` the least under 1 mApp. First cut at tt
+       only; the row at ss_cold comes with the corners, listed in ``signoff/pending``.
+   * - R23
+     - Follower level shifts between like stages cost a Vbe each, and three of them put the
+       output stage's emitters below zero at ss_cold.
+     - serious
+     - Direct-coupled gain stages, each stage's collectors 0.1 to 0.3 V above the previous
+       one's, the common mode of every node tabled at ss_cold and ff_cold before sizing
+       (``doc/la.rst``), sg13_hv tails where their drains pass 1.3 V.
+     - ``chain_overload`` reads every HBT of rxfe and the amplifier at 2.625 V (row
+       ``chain_vce``) and ``la_tran`` the amplifier's (row ``la_vce``), at tt. The five
+       corners come with the corners of the new blocks.
+   * - R24
+     - The amplifier's offset at the tap reads as light to a full-wave rectifier, so LOS
+       would never assert in the dark, and the same offset costs jitter that a chain bench
+       without mismatch never shows.
+     - serious
+     - ``laol`` sets the bias behind the coupling capacitors; the rectifier's reference is a
+       matched dummy rectifier; the detector's input is band-limited; the dark row counts
+       offset and noise on 30 seeded samples; a DJ row at dout on 10 mismatch samples.
+     - ``losdet_dark`` on 30 samples at tt (row ``losdet_dark``); ``chain`` on 10 samples
+       (row ``chain_dj_mismatch``); the tap offset row ``la_tap_offset``. The tap offset is
+       not met on the first cut (see ``signoff/pending``).
+   * - R25
+     - A transient of the whole receiver costs about 1.6 s of CPU per simulated ns, so
+       amplitude steps around the thresholds take hours a corner.
+     - moderate
+     - Thresholds and hysteresis from a slow DC ramp at the tap through stage 1's output
+       resistance, calibrated by one PRBS7 period; settling from the RC's own response; one
+       d_cosim run of at most 200 ns for the logic and the squelch.
+     - Each transistor bench of the new blocks was timed at tt on the first cut (README,
+       section "rx"). The runs at ss_hot come with the corners.
    * - R26
      - Once ocl and ptat are drawn, the startup bench's reads of device currents by instance
        name give no value (extraction renumbers devices), and both circuit faults patch
