@@ -17,7 +17,7 @@ vccrx vcc_rx 0 {vdd}
 vdd vdd 0 {vdd_logic}
 
 * photodiode: 10 uA mean, PRBS7 of the amplitude above, 150 fF, 25 ohm
-.include /tmp/rxwork/prbs7_los.inc
+.include benches/prbs7_los.inc
 bpd 0 pd i = '10u + v(light) * (time < drop ? light_on : light_low) / 2'
 cpd pd 0 150f
 rpd pd in 25
