@@ -231,3 +231,66 @@ files as plain subcircuits. It and the receiver's ``benches/stab.sp`` take their
 probes and measurements from one file, ``benches/stab_probe.inc``, so the two cannot drift
 apart. On the extracted ocl the phase margin is 87.4 deg at tt, 88.5 deg at ss_hot and
 85.5 deg at ff_cold.
+
+Detector's dark reading near its lowest threshold
+-------------------------------------------------
+
+In a trial of the detector's first sizing at tt, on the schematic, the gain stage's pole sat
+at 7.3 GHz and the limiting stage's outputs at 4.4 GHz, with 0.1 mA in each rectifier's
+follower. With rxfe's noise at the tap (11.6 mV rms over the whole band) the dark reading
+sat only 3.2 dB below the th = 00 assert level, against 6 dB. rxfe's noise density rises up
+to about 10 GHz, so most of it passed the wide band. The followers' emitters, loaded by long
+rppd averaging resistors, also rose with the noise's peaks faster than 0.1 mA could pull
+them down, and in that trial 0.3 mA with short rhigh resistors gained 2 dB. The poles now
+sit at 3.9 and 2.1 GHz and the limiting stage has twice the gain. At that band the followers
+keep up: 0.2 mA gave the same margin as 0.1 mA in ``losdet_dark`` (``signoff sim
+signoff/rxfe.toml losdet_dark --corner tt --samples 0``, 5.99 against 6.04 dB), so they stay
+at 0.1 mA.
+
+Detector's assert level spread over 12 dB on mismatch samples
+-------------------------------------------------------------
+
+On the first 30 mismatch samples of ``losdet_dark`` (``signoff sim signoff/rxfe.toml
+losdet_dark --corner tt``, schematic), the th = 00 assert level ranged from 3.0 to 12.3 mV
+at the tap, half the runs lost a measurement, and the gain stage's output offset reached 23
+mV. The kit draws each HBT's area with a 10 % spread of its own, whatever its Nx, so each
+npn pair has about 3.7 mV of offset (sigma), and the rectifiers read the amplified offset as
+a signal. The matched dummies cancel only what the followers share with them. The detector
+now has an offset servo around its two stages, and each follower is four unit HBTs. At the
+operating points of five of those samples, the worst among them included, the limiting
+rectifier's difference from its dummy for no signal fell from up to 62 mV to under 2.3 mV.
+
+The next 30 samples still spread the assert level from 5.1 to 8.9 mV. The servo's correction
+pair had its reference near the bottom of the integrator's range, so it could not correct
+one sign of offset on two samples, and the rhigh averaging resistors, 2 % apart (sigma) in a
+trial of their ratio, turned the 0.2 V between the two rectifiers' outputs into about 4 mV
+of reading (sigma). The reference now sits near the middle of the range, and the averaging
+resistors are rppd (0.3 %). Over 30 samples the margin in the dark is now 4.77 to 7.52 dB,
+and the rest of the spread is listed as open in the detector's note.
+
+Noise source slowed the detector's ramps
+----------------------------------------
+
+The first ``losdet_dark`` deck ran for 17 minutes in its ramp and was stopped. The
+``trrandom`` source that makes the dark noise sets a breakpoint at every one of its 10 ps
+steps in every transient, the 12 us ramp included. Its step is now a parameter, which the
+deck sets to 1 s for every transient but the noise run.
+
+White noise read the dark case 0.9 dB worse than rxfe's
+-------------------------------------------------------
+
+With white ``trrandom`` noise held for 10 ps and matched to rxfe's noise at the gain stage's
+outputs, ``losdet_dark`` gave a dark margin of 5.1 dB at tt on the schematic, and 6.0 dB
+with the same noise shaped like rxfe's output noise. Both have the same power after the gain
+stage's pole, but rxfe's noise lies further up in frequency, where the limiting stage's pole
+cuts it. The deck now shapes the noise with a two-pole, one-zero filter fitted to rxfe's
+output noise spectrum.
+
+Ramp lag in the detector's thresholds
+-------------------------------------
+
+With a 20 ns averaging RC and ramps of 6 us over 22.5 dB, the assert levels came out 2.4 %
+low and the deassert levels 1.3 % high against ramps four times slower, which widened the
+hysteresis by 0.3 dB. The lag was larger than the RC alone explains. The averaging RC is now
+10 ns and each ramp takes 12 us over 18.8 dB, which leaves about 1 % on the assert levels
+and 0.1 dB on the hysteresis.

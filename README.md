@@ -149,6 +149,7 @@ Other targets:
 | `core` | in outp outn vsteerp vsteern vbt vbs vcc gnd | tia_pair and postamp with the outs and outr wires, the drawn cell |
 | `ocl` | senp senn vsteerp vsteern vbt vcc gnd | Gm-C integrator, 192 um2 pmos input pair, common-mode feedback, output clamp, 18.6 pF |
 | `ptat` | vbt vbs vcc gnd | delta-Vbe cell 2:16, rsil resistor, cascoded collectors, current-sensing start-up |
+| `losdet` | tapp tapn th0 th1 det vbt vcc vdd gnd | loss-of-signal detector on the limiting amplifier's tap: two npn stages with an offset servo, rectifiers against dummies, 10 ns averaging, a two-bit threshold with hysteresis, a comparator whose output runs from the 1.2 V `vdd`; first cut at tt, schematic (`doc/losdet.rst`) |
 
 Each device of `tia` and `postamp` is split into two halves (suffixes a and b), so that the
 layout can place them in common-centroid order and LVS compares them one to one.
@@ -268,4 +269,4 @@ transients is an estimate from `.noise`.
 | `signoff/` | the configurations, the locked limits and the open items |
 | `records/` | configurations and decks of the runs outside CI (crossings, operating point) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its generator, design review table, design failures, crossings, model records, plots |
+| `doc/` | datasheet and its generator, design review table, design failures, crossings, model records, the detector's note, plots |
