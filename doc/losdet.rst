@@ -96,9 +96,11 @@ calibration ratio of 1.97), so a pattern with longer runs will read higher than 
 Results at tt
 -------------
 
-From ``signoff sim signoff/rxfe.toml losdet losdet_noise losdet_dark losdet_settle --corner
-tt`` on the schematic, with the stand-in below. Levels are PRBS7 amplitudes, peak at the tap
-and peak to peak at rxfe's input.
+From ``signoff sim signoff/rxfe.toml BENCH --corner tt`` for each of ``losdet``,
+``losdet_noise``, ``losdet_dark`` and ``losdet_settle``, on the sources of revision ce51282,
+with the detector as a schematic and the stand-in below. The figure without mismatch comes
+from ``losdet_dark`` with ``--samples 0``. Levels are PRBS7 amplitudes, peak at the tap and
+peak to peak at rxfe's input.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +139,7 @@ and peak to peak at rxfe's input.
      - at most 10
      - fF
    * - Noise at the tap, whole band and through the gain stage
-     - 11.6, 6.04
+     - 11.6, 6.05
      -
      - mV rms
    * - Dark reading below the th = 00 assert level
