@@ -57,7 +57,9 @@ xdet inputp tapn th0 th1 det vbt vccdet vdd gnd losdet
 cdet det gnd 5f
 
 .ic v(xdet.average) = {average_preset} v(xdet.reference) = {reference_preset}
-.save v(xdet.servo) v(zt_value) v(gain_value) v(cal_value) v(level) v(vccdet) v(vdd) v(tapp) v(tapn) i(vsensep) v(det) v(xdet.average) v(xdet.reference)
+.save v(xdet.servo) v(xdet.gainp) v(xdet.gainn) v(xdet.gain_ep) v(xdet.gain_en) v(xdet.limitp) v(xdet.limitn)
++ v(xdet.limit_e) v(xdet.follower_top) v(xdet.servo_source) v(xdet.correction) v(xdet.tail) v(xdet.sense) v(xdet.refsense)
++ v(zt_value) v(gain_value) v(cal_value) v(level) v(vccdet) v(vdd) v(tapp) v(tapn) i(vsensep) v(det) v(xdet.average) v(xdet.reference)
 + v(xdet.rect_gain) v(xdet.rect_limit) v(xdet.dummy_gain) v(xdet.dummy_limit) i(vccdet) i(vdd)
 
 .control
@@ -70,6 +72,29 @@ set cal_mv = "$&v(cal_value)"
 set average_dark = "$&v(xdet.average)"
 set reference_dark = "$&v(xdet.reference)"
 set servo_dark = "$&v(xdet.servo)"
+
+* largest HBT collector-emitter voltage and largest voltage on an sg13_lv device, dark
+let vce = vector(8)
+let vce[0] = v(xdet.gainn) - v(xdet.gain_ep)
+let vce[1] = v(xdet.gainp) - v(xdet.gain_en)
+let vce[2] = v(xdet.limitn) - v(xdet.limit_e)
+let vce[3] = v(xdet.limitp) - v(xdet.limit_e)
+let vce[4] = v(xdet.follower_top) - v(xdet.rect_gain)
+let vce[5] = v(vccdet) - v(xdet.rect_limit)
+let vce[6] = v(xdet.follower_top) - v(xdet.dummy_gain)
+let vce[7] = v(vccdet) - v(xdet.dummy_limit)
+let vce_max_v = vecmax(vce)
+let lv = vector(7)
+let lv[0] = v(xdet.rect_limit)
+let lv[1] = v(xdet.dummy_limit)
+let lv[2] = v(xdet.average)
+let lv[3] = v(xdet.servo_source)
+let lv[4] = v(xdet.correction)
+let lv[5] = v(xdet.tail) - v(xdet.sense)
+let lv[6] = v(xdet.tail) - v(xdet.refsense)
+let lv_vmax_v = vecmax(lv)
+echo "vce_max_v = $&vce_max_v"
+echo "lv_vmax_v = $&lv_vmax_v"
 alterparam servo_hold = $servo_dark
 alterparam hold = 1
 reset
@@ -80,7 +105,7 @@ let tap_c_ff = imag(i(vsensep) / v(tapp)) / (2 * pi * 5e9) * 1e15
 echo "tap_c_ff = $&tap_c_ff"
 
 * rectified reading against a DC level
-dc vlevel 0 60m 0.1m
+dc vlevel 0 60m 0.25m
 let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(xdet.dummy_limit)) / 2
 setplot dc1
 

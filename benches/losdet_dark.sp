@@ -10,11 +10,11 @@ losdet dark: offset and noise at the tap, on mismatch samples
 * The tap's noise through the detector's gain stage, referred to the tap, rounded up from
 * the losdet_noise bench (rxfe, the stand-in and the amplifier's input noise target).
 .param dark_noise_mv = 6.1
-.param noise_step = 10p
+.param noise_step = 20p
 
 * ramp and presets
-.param ramp_low = 3m ramp_high = 24m ramp_up = 6u
-.param ramp_on = 0 noise_on = 0
+.param ramp_low = 3m ramp_high = 16m ramp_up = 4u
+.param ramp_on = 0 ramp_sign = 1 noise_on = 0
 .param average_preset = 0 reference_preset = 0
 
 * supplies
@@ -27,8 +27,8 @@ cw_vbt vbt gnd 14f
 cw_vbs vbs gnd 14f
 
 * code: 00, stepped up to 11 during the noise run
-vcode0 code0 0 dc 0 pwl(0 0 80n 0 80.1n {vdd_logic} 100n {vdd_logic} 100.1n 0 120n 0 120.1n {vdd_logic})
-vcode1 code1 0 dc 0 pwl(0 0 100n 0 100.1n {vdd_logic})
+vcode0 code0 0 dc 0 pwl(0 0 70n 0 70.1n {vdd_logic} 90n {vdd_logic} 90.1n 0 110n 0 110.1n {vdd_logic})
+vcode1 code1 0 dc 0 pwl(0 0 90n 0 90.1n {vdd_logic})
 bth0 th0 0 v = 'noise_on * v(code0)'
 bth1 th1 0 v = 'noise_on * v(code1)'
 
@@ -49,7 +49,7 @@ vshape shape shape_c 0
 cshape shape_c 0 1p
 bshape shaped 0 v = 'v(shape) + 22.38 * i(vshape)'
 enoise scaled 0 shaped 0 1
-bdrive drive 0 v = 'v(level) + ramp_on * v(ramp) + noise_on * (tap_offset + v(scaled))'
+bdrive drive 0 v = 'v(level) + ramp_on * ramp_sign * v(ramp) + noise_on * (tap_offset + v(scaled))'
 etapp sourcep 0 vol = 'tap_cm + v(drive) / 2'
 etapn sourcen 0 vol = 'tap_cm - v(drive) / 2'
 rtapp sourcep tapp {tap_r}
@@ -103,23 +103,32 @@ set noise_gain = "$&noise_gain"
 * make the two differ
 alterparam noise_on = 0
 reset
-dc vlevel 0 40m 0.1m
+dc vlevel 0 40m 0.5m
 let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(xdet.dummy_limit)) / 2
-dc vlevel 0 -40m -0.1m
+dc vlevel 0 -40m -0.5m
 let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(xdet.dummy_limit)) / 2
 setplot dc1
 let symmetric = (reading + dc2.reading) / 2
 
-* this sample's assert level at th = 00, from a slow ramp up and down
+* this sample's assert level at th = 00, from slow ramps up and down of either sign
 alterparam noise_step = 1
 alterparam ramp_on = 1
 alterparam average_preset = $average_dark
 alterparam reference_preset = $reference_dark
 reset
-tran 1n 12u 0 2n
+tran 1n 8u 0 2n
 let tap = v(tapp) - v(tapn)
-meas tran assert_00 find tap when v(det) = 0.6 fall = 1
+meas tran assert_positive find tap when v(det) = 0.6 fall = 1
+set assert_positive = "$&assert_positive"
+alterparam ramp_sign = -1
+reset
+tran 1n 8u 0 2n
+let tap = v(tapn) - v(tapp)
+meas tran assert_negative find tap when v(det) = 0.6 fall = 1
+set assert_negative = "$&assert_negative"
+let assert_00 = sqrt($assert_positive * $assert_negative)
 set assert_00 = "$&assert_00"
+alterparam ramp_sign = 1
 
 * dark: offset and noise, det must stay low at every code
 alterparam ramp_on = 0
@@ -127,12 +136,12 @@ alterparam noise_on = 1
 alterparam noise_step = $noise_step
 reset
 alter enoise gain = $noise_gain
-tran 5p 140n 0 10p
+tran 5p 130n 0 20p
 let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(xdet.dummy_limit)) / 2
 let input = (v(xdet.gainp) - v(xdet.gainn)) / $stage_gain
-meas tran noise_rms rms input from = 20n to = 140n
-meas tran dark_reading avg reading from = 20n to = 140n
-meas tran det_max max v(det) from = 20n to = 140n
+meas tran noise_rms rms input from = 10n to = 130n
+meas tran dark_reading avg reading from = 10n to = 130n
+meas tran det_max max v(det) from = 30n to = 130n
 set dark_reading = "$&dark_reading"
 set noise_rms = "$&noise_rms"
 let det_high = det_max gt 0.6

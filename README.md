@@ -161,6 +161,7 @@ Other targets:
 | `ptat` | vbt vbs vcc gnd | delta-Vbe cell 2:16, rsil resistor, cascoded collectors, current-sensing start-up |
 | `la` | inp inn outp outn tapp tapn biasp biasn sq vbt vcc gnd | limiting amplifier behind rxfe, first cut at tt: 1.6 pF and 200 kohm a side, three npn stages and a CML output into 50 fF, a mute pair on `sq` (`doc/la.rst`) |
 | `laol` | senp senn biasp biasn vbt vcc gnd | the amplifier's Gm-C offset loop: hv nmos input followers, lv pmos pair, 10 pF, pmos followers to the bias |
+| `losdet` | tapp tapn th0 th1 det vbt vcc vdd gnd | loss-of-signal detector on the limiting amplifier's tap: two npn stages with an offset servo, rectifiers against dummies, 10 ns averaging, a two-bit threshold with hysteresis, a comparator whose output runs from the 1.2 V `vdd`; first cut at tt, schematic (`doc/losdet.rst`) |
 
 Each device of `tia` and `postamp` is split into two halves (suffixes a and b), so that the
 layout can place them in common-centroid order and LVS compares them one to one.
@@ -376,4 +377,4 @@ with one 0.6 V threshold in the adc_bridge.
 | `signoff/` | the configurations, the locked limits and the open items |
 | `records/` | configurations and decks of the runs outside CI (crossings, operating point) |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet and its generator, design review table, design failures, crossings, model records, plots |
+| `doc/` | datasheet and its generator, design review table, design failures, crossings, model records, the detector's note, plots |
