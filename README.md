@@ -223,8 +223,8 @@ All four end SIGNOFF PASS. The core's configuration also plants a layout fault, 
 catches. The extracted macro keeps 9.64 GHz at ss_hot with its top wires, against 9.68 GHz for
 the core with the ocl and the ptat as schematics. `make rules` measures LU.b (the worst N+ area
 lies 14.2 um from a substrate tie in the core, 18.7 um in the ocl and 13.2 um in the ptat,
-against 20 um) and the wide-line spacing rules (no wide line
-has a neighbour within twice its rule) on all four GDS files.
+against 20 um) and the wide-line spacing rules (no wide line has a neighbour within twice its
+rule) on all four GDS files.
 
 ## Capacitance budget
 
