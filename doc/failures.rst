@@ -339,3 +339,15 @@ low and the deassert levels 1.3 % high against ramps four times slower, which wi
 hysteresis by 0.3 dB. The lag was larger than the RC alone explains. The averaging RC is now
 10 ns and each ramp takes 12 us over 18.8 dB, which leaves about 1 % on the assert levels
 and 0.1 dB on the hysteresis.
+
+ngspice deadlocked on a d_cosim model with no file
+---------------------------------------------------
+
+A test that gave d_cosim a model name matching no file, to see ngspice's warning, ran for 24
+minutes under ``.ci/run`` and was stopped, though it had passed in about a second before.
+Twenty runs of that deck by hand ended in 0.2 s eleven times and hung until a 30 s time-out
+nine times. A backtrace of a hung run showed both of ngspice's threads waiting on condition
+variables of the same mutex, one in ``run_vvp`` and one in ``cr_yield_to_sim`` of
+``ivlng.so``, after vvp had failed to open the file. Thirty runs with the compiled model
+present all ended in 0.2 to 0.4 s. ``spice/run.py`` now looks for every d_cosim model's file
+before it starts ngspice and stops with an error naming it, and the test checks that error.

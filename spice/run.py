@@ -71,10 +71,26 @@ def figure_of(text, figure, where):
     return value
 
 
+def missing_cosim_models(text, folder):
+    """Files named by d_cosim models' sim_args that are not there, as ngspice would look for them."""
+    missing = []
+    for model in re.finditer(r"(?im)^\s*\.model\s+\S+\s+d_cosim\b.*$", text):
+        names = re.search(r"sim_args\s*=\s*\[\s*\"([^\"]*)\"", model[0])
+        if not names or not (Path(folder) / names[1]).is_file():
+            missing.append(names[1] if names else model[0].strip())
+    return missing
+
+
 def run_deck(folder, text, init_folder):
-    """One ngspice run of the deck in its own folder, with the start-up file of init_folder; its output."""
+    """One ngspice run of the deck in its own folder, with the start-up file of init_folder; its output.
+
+    A d_cosim model whose compiled file is missing stops the run before ngspice starts: ngspice
+    then only warns, and about one run in two deadlocks (see doc/failures.rst)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    missing = missing_cosim_models(text, folder)
+    if missing:
+        raise SpiceError(f"d_cosim model file not found in {folder}: {', '.join(missing)}")
     deck = folder / "run.sp"
     deck.write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init_folder).resolve()), OMP_NUM_THREADS="1")

@@ -1,7 +1,9 @@
 import subprocess
+
+import pytest
 from pathlib import Path
 
-from spice.run import figure_of, run_deck
+from spice.run import SpiceError, figure_of, missing_cosim_models, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,7 +25,15 @@ def test_los_stays_set_through_reset_and_the_count(tmp_path):
         assert figure_of(output, name, tmp_path / "run.log") > 1.1
 
 
-def test_a_model_that_is_not_there_shows_the_warning(tmp_path):
-    output = cosim(tmp_path, "no_such_model")
-    assert MISMATCH in output
-    assert "los_held_v = 0\n" in output
+def test_a_model_that_is_not_there_stops_the_run(tmp_path):
+    with pytest.raises(SpiceError, match="no_such_model"):
+        cosim(tmp_path, "no_such_model")
+    assert not (tmp_path / "run.log").exists()
+
+
+def test_a_model_named_without_its_file_is_found_in_the_text(tmp_path):
+    (tmp_path / "here").write_text("")
+    deck = ('.model a d_cosim simulation="ivlng" sim_args=["here"]\n'
+            '.model b d_cosim simulation="ivlng" sim_args=["gone"]\n'
+            '.model c d_cosim simulation="ivlng"\n')
+    assert missing_cosim_models(deck, tmp_path) == ["gone", '.model c d_cosim simulation="ivlng"']
