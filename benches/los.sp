@@ -36,6 +36,12 @@ cdoutp dout_p 0 50f
 cdoutn dout_n 0 50f
 rlos los 0 100k
 
+* The detector's averaging nodes start at their level under 16 uApp, read 1 ns before the
+* drop in a run of this bench at tt without presets (det rose at 53 ns and los cleared at
+* 87 ns). From the dark they would take about 50 ns to reach it, and los would clear after
+* the drop.
+.ic v(xlosdet.average) = 1.161 v(xlosdet.reference) = 1.137
+
 .save v(vdd) v(det) v(los) v(sq) v(dout_p) v(dout_n) v(clk) v(xlosdet.average) v(xlosdet.reference)
 .csparam drop = {drop}
 .control
@@ -51,6 +57,9 @@ meas tran los_end_v find v(los) at=178n
 echo "det_on_v = $&det_on_v"
 echo "los_on_v = $&los_on_v"
 echo "los_end_v = $&los_end_v"
+* the averaging nodes before the drop, against their presets
+meas tran average_on_v find v(xlosdet.average) at=$&before
+meas tran reference_on_v find v(xlosdet.reference) at=$&before
 
 * det's fall after the drop, and los's rise after it, in clock cycles
 meas tran det_fall when v(det)=$&half fall=1 from=$&drop

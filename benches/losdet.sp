@@ -1,10 +1,10 @@
 losdet: thresholds and hysteresis from slow ramps at the tap, PRBS7 calibration, power
 .include cells/losdet.sp
 
-* stage 1 of the limiting amplifier, stand-in
-.param tap_cm = 1.5
-.param tap_r = 300
-.param tap_gain = 3.2
+* stage 1 of the limiting amplifier, stand-in with la's figures at tt (doc/la.rst, "Interface to the detector")
+.param tap_cm = 1.54
+.param tap_r = 255
+.param tap_gain = 3.03
 .param tap_pole = 25e9
 .param zt = 1330
 

@@ -1,15 +1,15 @@
 losdet dark: offset and noise at the tap, on mismatch samples
 .include cells/losdet.sp
 
-* stage 1 of the limiting amplifier, stand-in
-.param tap_cm = 1.5
-.param tap_r = 300
+* stage 1 of the limiting amplifier, stand-in with la's figures at tt (doc/la.rst, "Interface to the detector")
+.param tap_cm = 1.54
+.param tap_r = 255
 .param tap_pole = 25e9
 * the amplifier's residual offset at the tap, its 3 sigma target
 .param tap_offset = 0.5m
 * The tap's noise through the detector's gain stage, referred to the tap, rounded up from
 * the losdet_noise bench (rxfe, the stand-in and the amplifier's input noise target).
-.param dark_noise_mv = 6.1
+.param dark_noise_mv = 5.8
 .param noise_step = 20p
 
 * ramp and presets

@@ -3,10 +3,10 @@ losdet noise: the tap's noise from rxfe and stage 1, seen through the detector's
 .include cells/rxfe_wires.sp
 .include cells/losdet.sp
 
-* stage 1 of the limiting amplifier, stand-in
-.param tap_cm = 1.5
-.param tap_r = 300
-.param tap_gain = 3.2
+* stage 1 of the limiting amplifier, stand-in with la's figures at tt (doc/la.rst, "Interface to the detector")
+.param tap_cm = 1.54
+.param tap_r = 255
+.param tap_gain = 3.03
 .param tap_pole = 25e9
 * The amplifier's own input noise at its target, 0.6 mV to 7 GHz (7.2 nV/rtHz), as the
 * thermal noise of one resistor in each input.

@@ -1,9 +1,9 @@
 losdet settle: the detector's response to an amplitude step at the tap, up and down
 .include cells/losdet.sp
 
-* stage 1 of the limiting amplifier, stand-in
-.param tap_cm = 1.5
-.param tap_r = 300
+* stage 1 of the limiting amplifier, stand-in with la's figures at tt (doc/la.rst, "Interface to the detector")
+.param tap_cm = 1.54
+.param tap_r = 255
 .param tap_pole = 25e9
 
 * A DC level reads as an NRZ signal of that amplitude: dark, then 50 mV (about four times

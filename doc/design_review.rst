@@ -207,9 +207,10 @@ now.
      - ``laol`` sets the bias behind the coupling capacitors; the rectifier's reference is a
        matched dummy rectifier; the detector's input is band-limited; the dark row counts
        offset and noise on 30 seeded samples; a DJ row at dout on 10 mismatch samples.
-     - ``losdet_dark`` on 30 samples at tt (row ``losdet_dark``); ``chain`` on 10 samples
-       (row ``chain_dj_mismatch``); the tap offset row ``la_tap_offset``. The tap offset is
-       not met on the first cut (see ``signoff/pending``).
+     - ``losdet_dark`` on 30 samples at tt (rows ``los_dark_margin`` and
+       ``los_dark_asserted``); ``chain`` on 10 samples (row ``chain_dj_mismatch``); the tap
+       offset row ``la_tap_offset``. The tap offset and the dark margin are not met on the
+       first cut (see ``signoff/pending``).
    * - R25
      - A transient of the whole receiver costs about 1.6 s of CPU per simulated ns, so
        amplitude steps around the thresholds take hours a corner.
@@ -217,8 +218,9 @@ now.
      - Thresholds and hysteresis from a slow DC ramp at the tap through stage 1's output
        resistance, calibrated by one PRBS7 period; settling from the RC's own response; one
        d_cosim run of at most 200 ns for the logic and the squelch.
-     - Each transistor bench of the new blocks was timed at tt on the first cut (README,
-       section "rx"). The runs at ss_hot come with the corners.
+     - Each transistor run of the new blocks' benches was timed at tt in a whole run of the
+       first cut (README, section "rx: limiting amplifier and loss of signal"). The runs at
+       ss_hot come with the corners.
    * - R26
      - Once ocl and ptat are drawn, the startup bench's reads of device currents by instance
        name give no value (extraction renumbers devices), and both circuit faults patch

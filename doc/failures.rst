@@ -351,3 +351,15 @@ variables of the same mutex, one in ``run_vvp`` and one in ``cr_yield_to_sim`` o
 ``ivlng.so``, after vvp had failed to open the file. Thirty runs with the compiled model
 present all ended in 0.2 to 0.4 s. ``spice/run.py`` now looks for every d_cosim model's file
 before it starts ngspice and stops with an error naming it, and the test checks that error.
+
+LOS did not clear before the light dropped
+------------------------------------------
+
+With the detector's finished first cut in place of its earlier snapshot, the ``los`` bench
+missed ``los_clears``: ``los`` was still high 1 ns before the light dropped at 70 ns
+(``signoff sim signoff/rxfe.toml los --corner tt``). The averaging nodes started from the
+dark operating point and took until 53 ns to bring ``det`` up, and the logic's two
+synchroniser flops and its count of four then cleared ``los`` at 87 ns. The bench now presets
+the two averaging nodes by ``.ic`` to their level under 16 uApp, read in that run just before
+the drop, as the ``losdet`` bench does for its calibration. The detector's settling from the
+dark keeps its own bench, ``losdet_settle``.

@@ -107,3 +107,40 @@ def test_netlist_all_extracted_or_none():
 def test_netlist_ignores_cells_the_deck_does_not_use():
     cells = "* core, extracted by Magic\n* ocl, extracted by Magic\n"
     assert datasheet.netlist_kind("xcore in outp outn a b c d vcc 0 core\n", cells) == "extracted core"
+
+
+def test_netlist_names_rx_blocks_on_their_schematic():
+    extracted = "".join(f"* {cell}, extracted by Magic\n" for cell in ("ocl", "core", "ptat"))
+    deck = DECK + "xla outp outn dp dn tp tn bp bn sq vbt vcc_rx gnd la\nxlaol dp dn bp bn vbt vcc_rx gnd laol\n"
+    assert datasheet.netlist_kind(deck, extracted) == "extracted core, ocl, ptat; la, laol schematic"
+
+
+def rx_lines(skip=None):
+    lines = []
+    for _, ours, theirs in datasheet.RX_PAIRS:
+        for name in (ours, theirs):
+            if name and name != skip:
+                row = {"name": name, "about": name, "max": 12, "unit": "ps"}
+                lines.append({"row": row, "cells": ["1.5", "", "", "", ""], "worst": "2.5",
+                              "netlist": "extracted core; la schematic" if name == theirs else "extracted core"})
+    return lines
+
+
+def test_rx_table_puts_rxfe_beside_the_chain():
+    table, netlists = datasheet.rx_table(rx_lines())
+    assert table[2] == "| Bit errors, PRBS7 at 20 uApp | `function` | at most 12 | 1.5 | 2.5 | `chain_errors` | at most 12 | 1.5 | ps |"
+    assert table[3].startswith("| Bit errors, PRBS7 at 1 mApp |  |  |  |  | `chain_overload_errors` |")
+    assert all(line.count("|") == 10 for line in table)
+    assert netlists == ["extracted core; la schematic"]
+
+
+def test_rx_table_fails_on_a_missing_row():
+    with pytest.raises(datasheet.DatasheetError, match="chain_dj"):
+        datasheet.rx_table(rx_lines(skip="chain_dj"))
+
+
+def test_rx_table_needs_its_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    with pytest.raises(datasheet.DatasheetError, match="rx table markers"):
+        datasheet.write_rx_table(readme, "a run", rx_lines())
