@@ -313,7 +313,16 @@ BENCH --corner tt`` for each bench on revision 91653e5 (``--samples 10`` for the
      - 25.2 mW
      -
 
-The output swing is 585 mVpp under 1 mApp, and the tails keep at least 0.41 V there.
+The output swing is 585 mVpp under 1 mApp, and the tails keep at least 0.41 V there (row
+``la_tails_overload``, at least 0.2 V).
+
+The droop row came after this table. ``la_droop`` steps the photodiode current from 10 to
+20 uA and reads the tap over seven bit times from 150 ps after the step, where stage 1 is
+still linear. ``signoff sim signoff/rxfe.toml la_droop --corner tt`` gives 0.074 % against
+0.5 %, on the revision that adds the bench. A longer run of the same deck by hand showed why
+the 7 MHz corner costs so little there: rxfe's own output still rises by 4 % over the first
+20 ns after a step and offsets the coupling's early droop, while over 20 ns the tap falls by
+14 %.
 
 Open items
 ----------

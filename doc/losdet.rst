@@ -7,7 +7,7 @@ stages, rectifies both stages' outputs against matched dummy rectifiers, average
 10 ns RC and compares it with a threshold that the two code bits set. ``det`` is high while a
 signal is present and low when it is lost. ``los_ctrl`` turns ``det`` into ``los`` after its
 count. This is the first cut, simulated at tt from the schematic, against a stand-in for the
-amplifier's first stage.
+amplifier's first stage with the amplifier's own figures at tt.
 
 Ports
 -----
@@ -15,7 +15,7 @@ Ports
 ======  =========  ==================================================================
 Port    Domain     Use
 ======  =========  ==================================================================
-tapp    2.5 V      tap of the amplifier's first stage, about 1.5 V common mode
+tapp    2.5 V      tap of the amplifier's first stage, 1.54 V common mode at tt
 tapn    2.5 V      the other side; the detector loads each side with 6.9 fF
 th0     1.2 V      code bit 0, on sg13_lv nmos gates only
 th1     1.2 V      code bit 1, on sg13_lv nmos gates only
@@ -92,12 +92,15 @@ through the gain stage is 6.0 mV rms at the tap, and the dark reading sits 6.0 d
 th = 00 assert level at tt. The first sizing, with the gain stage's pole at 7.3 GHz, gave
 3.2 dB. The price is a PRBS7 that reads like a DC level of half its amplitude (the
 calibration ratio of 1.97), so a pattern with longer runs will read higher than PRBS7.
+Those figures came from the sizing against the first stand-in for the tap (1.5 V, 300 ohm,
+gain 3.2). With the amplifier's own figures the noise through the gain stage is 5.76 mV and
+the margin without mismatch 6.4 dB (below).
 
 Results at tt
 -------------
 
 From ``signoff sim signoff/rxfe.toml BENCH --corner tt`` for each of ``losdet``,
-``losdet_noise``, ``losdet_dark`` and ``losdet_settle``, on the sources of revision ce51282,
+``losdet_noise``, ``losdet_dark`` and ``losdet_settle``, on the sources of revision b48a5b8,
 with the detector as a schematic and the stand-in below. The figure without mismatch comes
 from ``losdet_dark`` with ``--samples 0``. Levels are PRBS7 amplitudes, peak at the tap and
 peak to peak at rxfe's input.
@@ -111,15 +114,15 @@ peak to peak at rxfe's input.
      - Target
      - Unit
    * - Assert level at th = 00, 01, 10, 11, at the tap
-     - 12.0, 16.9, 24.7, 34.5
+     - 11.9, 16.8, 24.4, 34.2
      - 12.0, 17.0, 24.1, 34.0
      - mV
    * - Assert level at th = 00, 01, 10, 11, at rxfe's input
-     - 5.65, 7.95, 11.6, 16.2
+     - 5.91, 8.32, 12.1, 17.0
      - 8 at th = 01
      - uApp
    * - Deassert level at th = 00, 01, 10, 11, at the tap
-     - 17.0, 24.1, 34.9, 49.8
+     - 16.9, 23.9, 34.6, 49.3
      -
      - mV
    * - Steps 00 to 01, 01 to 10, 10 to 11
@@ -131,23 +134,23 @@ peak to peak at rxfe's input.
      - 2 to 4
      - dB
    * - PRBS7 amplitude over the DC level that reads alike
-     - 1.97
+     - 1.96
      -
      -
    * - Load on each tap at 5 GHz
-     - 6.87
+     - 6.91
      - at most 10
      - fF
    * - Noise at the tap, whole band and through the gain stage
-     - 11.6, 6.05
+     - 11.1, 5.76
      -
      - mV rms
    * - Dark reading below the th = 00 assert level
-     - 6.04
+     - 6.42
      - at least 6
      - dB
    * - The same on 30 mismatch samples
-     - 4.77 to 7.52
+     - 5.13 to 7.91
      - at least 6
      - dB
    * - det high in the dark at any code, 30 samples
@@ -163,7 +166,7 @@ peak to peak at rxfe's input.
      -
      - ns
    * - Power from vcc and vdd, dark
-     - 4.36
+     - 4.37
      -
      - mW
    * - Largest HBT collector-emitter voltage, dark
@@ -179,10 +182,12 @@ Benches
 -------
 
 Every bench drives the detector through a stand-in for the amplifier's first stage: an ideal
-differential source at ``tap_cm`` = 1.5 V with ``tap_r`` = 300 ohm a side and a pole at 25
-GHz. These are parameters at the top of each deck, to be replaced by the amplifier's own
-figures. A tap amplitude converts to rxfe's input with ``zt`` = 1330 ohm and ``tap_gain`` =
-3.2.
+differential source at ``tap_cm`` = 1.54 V with ``tap_r`` = 255 ohm a side and a pole at 25
+GHz. A tap amplitude converts to rxfe's input with ``zt`` = 1330 ohm and ``tap_gain`` = 3.03.
+These are parameters at the top of each deck, set to the amplifier's figures at tt from
+``la_ac`` (``doc/la.rst``, "Interface to the detector"). The detector was sized against 1.5 V,
+300 ohm and a gain of 3.2, and its thresholds were not scaled again: at the tap they moved by
+under 1 %, and at rxfe's input they read about 0.4 dB higher, by the lower gain.
 
 ``losdet`` ramps a DC level at the tap exponentially from 4 to 35 mV over 12 us and back, at
 each code, and reads the tap where ``det`` rises (LOS deasserted) and falls (LOS asserted).
@@ -197,7 +202,7 @@ largest HBT collector-emitter voltage and the largest voltage on an sg13_lv devi
 input noise at its 0.6 mV target and the stand-in in front of the detector, and runs
 ``.noise`` at the tap and at the gain stage's outputs. ``losdet_dark`` injects gaussian
 noise from ``trrandom``, shaped like rxfe's output noise and scaled so that the noise
-through the gain stage matches ``dark_noise_mv`` = 6.1 mV, with the amplifier's 0.5 mV
+through the gain stage matches ``dark_noise_mv`` = 5.8 mV, with the amplifier's 0.5 mV
 residual offset. The row ``los_dark_noise`` holds the ``.noise`` figure under that value. On
 each of 30 mismatch samples the bench finds the sample's own th = 00 assert level from ramps
 of either sign (their geometric mean, since a residual offset parts them), runs 120 ns of
@@ -209,16 +214,20 @@ difference stays within 5 % of its final value.
 Open items
 ----------
 
-- The dark case on mismatch samples. Over 30 samples the margin is 4.77 to 7.52 dB (0.82 dB
-  sigma, 15 samples under 6 dB), while the dark reading itself stays within 2.74 to 3.18 mV.
+- The dark case on mismatch samples. Over 30 samples the margin is 5.13 to 7.91 dB (0.83 dB
+  sigma, 7 samples under 6 dB), while the dark reading itself stays within 2.75 to 3.03 mV.
   The spread is in the th = 00 level: the rectifiers against their dummies (about 1 mV of
   reading), the servo's own offset, which the DC ramps of either sign only partly cancel,
   and the gain of the undegenerated limiting stage, which follows its tail current.
 - Corners. At ss_hot the calibration PRBS7 reads 21 mV against 36 mV at tt and no code trips
   inside the ramp's 4 to 35 mV (``signoff sim signoff/rxfe.toml losdet --corner ss_hot``), so
   the threshold and the reading do not track yet. The crossings and the drawing follow.
-- The amplifier's own figures for the tap (common mode, resistance, gain, noise and residual
-  offset) in place of the stand-in, and the thresholds scaled to them.
+- The stand-in holds the amplifier's figures at tt, but the thresholds were not scaled to its
+  gain, so they read about 0.4 dB high at rxfe's input (8.32 uApp at th = 01). The dark bench
+  injects the amplifier's 0.5 mV target of residual offset, while its first cut leaves
+  4.9 mV (sigma) at the tap (``doc/la.rst``). The ``los`` bench runs the detector behind the
+  amplifier itself.
 - The servo's loop gain and settling have no bench of their own, since every bench holds it.
 - Pattern dependence of the levels, from the low band limit.
-- Power (4.36 mW) within the 30 mW of the amplifier, its loop and the detector together.
+- Power (4.37 mW) within the 30 mW of the amplifier, its loop and the detector together: the
+  row ``rx_power`` reads all three from the ``chain`` transient.

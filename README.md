@@ -338,7 +338,7 @@ capacitors, since rxfe's outputs sit too low for an npn pair and its tail. Its t
 stages are direct coupled, each stage's collectors 0.15 to 0.3 V above the last, and stage
 1's collectors are the tap for the detector (`doc/la.rst`). `losdet` rectifies the tap after
 two stages of its own, compares the average with a threshold that `th1 th0` sets (00 to 11,
-3 dB apart, 8 uApp at 01) and gives `det` (`doc/losdet.rst`). `los_ctrl` turns `det` into
+3 dB apart, 8.3 uApp at 01 at tt) and gives `det` (`doc/losdet.rst`). `los_ctrl` turns `det` into
 `los` after a count that `tsel` sets, and with `sq_en` its `sq` mutes the amplifier while
 `los` is high, so that `dout_p - dout_n` sits near -250 mV.
 
@@ -349,7 +349,7 @@ two stages of its own, compares the average with a threshold that `th1 th0` sets
 | `los` | 1.2 V | loss of signal, high while no light is seen |
 | `clk`, `rst_n` | 1.2 V | 156.25 MHz clock, asynchronous reset (active low, sets `los`) |
 | `sq_en` | 1.2 V | mutes `dout` while `los` is high |
-| `th1`, `th0` | 1.2 V | assert level: 00 to 11 in steps of 3 dB, 8 uApp at 01 |
+| `th1`, `th0` | 1.2 V | assert level: 00 to 11 in steps of 3 dB, 8 uApp at 01 as designed |
 | `tsel1`, `tsel0` | 1.2 V | LOS count: 4, 256, 4096 or 8192 clock cycles |
 | `vcc`, `vdd`, `gnd` | | 2.5 V analog supply, 1.2 V logic supply, ground |
 
