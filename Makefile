@@ -40,7 +40,7 @@ logic:
 rules: layout
 	for gds in $(GDS); do $(PYTHON) -m layout.rules $$gds || exit 1; done
 
-signoff: layout
+signoff: layout logic
 	signoff run signoff/core.toml
 	signoff run signoff/ocl.toml
 	signoff run signoff/ptat.toml
