@@ -342,15 +342,19 @@ def readme_table(lines):
     return out
 
 
-def write_readme(path, source, lines):
+def replace_between(path, start, end, what, lines):
+    """Puts lines between the markers start and end of the file at path."""
     text = Path(path).read_text()
-    if README_START not in text or README_END not in text:
-        raise DatasheetError(f"{path} has no results table markers")
-    head, rest = text.split(README_START, 1)
-    _, tail = rest.split(README_END, 1)
-    body = [README_START, "", f"From {source}. Worst is the value nearest its limit over every corner and sample.", ""]
-    body += readme_table(lines) + ["", README_END]
-    Path(path).write_text(head + "\n".join(body) + tail)
+    if start not in text or end not in text:
+        raise DatasheetError(f"{path} has no {what} markers")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    Path(path).write_text(head + "\n".join([start, "", *lines, "", end]) + tail)
+
+
+def write_readme(path, source, lines):
+    intro = f"From {source}. Worst is the value nearest its limit over every corner and sample."
+    replace_between(path, README_START, README_END, "results table", [intro, "", *readme_table(lines)])
 
 
 def rx_table(lines):
@@ -377,16 +381,10 @@ def rx_table(lines):
 
 
 def write_rx_table(path, source, lines):
-    text = Path(path).read_text()
-    if RX_START not in text or RX_END not in text:
-        raise DatasheetError(f"{path} has no rx table markers")
-    head, rest = text.split(RX_START, 1)
-    _, tail = rest.split(RX_END, 1)
     table_lines, netlists = rx_table(lines)
     ran = " and ".join(netlists) if netlists else "no run"
-    body = [RX_START, "", f"From {source}. rxfe's figures at its outputs, the chain's at dout; the chain ran on {ran}.", ""]
-    body += table_lines + ["", RX_END]
-    Path(path).write_text(head + "\n".join(body) + tail)
+    intro = f"From {source}. rxfe's figures at its outputs, the chain's at dout; the chain ran on {ran}."
+    replace_between(path, RX_START, RX_END, "rx table", [intro, "", *table_lines])
 
 
 def read_report(run):

@@ -136,6 +136,18 @@ module los_ctrl_tb;
         wait_cycles(DETECT_CYCLES + count + 4);
     endtask
 
+    // light to amplitude now; los must take los_after on the edge that the count gives
+    task automatic change_light(input real amplitude, input logic los_after);
+        fork
+            shine(amplitude);
+            begin
+                @(det);
+                expect_los(los_after, cycle + count + 2);
+            end
+        join
+        settle();
+    endtask
+
     // light at amplitude for exactly the given number of rising clk edges, then back
     task automatic flash(input real amplitude, input int edges);
         real previous;
@@ -187,14 +199,7 @@ module los_ctrl_tb;
                 sq_en = enable[0];
 
                 // signal returns
-                fork
-                    shine(SIGNAL_UA);
-                    begin
-                        @(det);
-                        expect_los(1'b0, cycle + count + 2);
-                    end
-                join
-                settle();
+                change_light(SIGNAL_UA, 1'b0);
 
                 // dropouts: between two edges, one cycle, one short of the count
                 @(posedge clk);
@@ -220,14 +225,7 @@ module los_ctrl_tb;
 
                 // signal lost
                 off_edge();
-                fork
-                    shine(0.0);
-                    begin
-                        @(det);
-                        expect_los(1'b1, cycle + count + 2);
-                    end
-                join
-                settle();
+                change_light(0.0, 1'b1);
 
                 // squelch follows sq_en while los is set
                 off_edge();
@@ -269,14 +267,7 @@ module los_ctrl_tb;
 
         // light returns after the reset
         off_edge();
-        fork
-            shine(SIGNAL_UA);
-            begin
-                @(det);
-                expect_los(1'b0, cycle + count + 2);
-            end
-        join
-        settle();
+        change_light(SIGNAL_UA, 1'b0);
 
         $display("SUMMARY checks=%0d failures=%0d", checks, failures);
         $finish;
