@@ -136,7 +136,10 @@ def cell_text(row, entries):
     values = [value for _, value, _, _ in entries]
     if row.get("statistic") == "3sigma":
         return f"{number(min(values))} / {number(max(values))}"
-    return number(worst(row, values), count=row.get("figure", "").endswith("bit_errors"))
+    # a figure without a unit and with whole limits is a count; whole values of it print as such
+    limits = [row[key] for key in ("min", "max") if key in row]
+    count = not row.get("unit") and all(float(limit).is_integer() for limit in limits)
+    return number(worst(row, values), count=count)
 
 
 def limit_text(row):
@@ -169,6 +172,8 @@ def netlist_of(run, bench):
         return "model against extracted " + ", ".join(LEAVES)
     if bench == "budget":
         return "extracted " + ", ".join(LEAVES)
+    if bench == "logic":
+        return "RTL in Icarus"
     kinds = set()
     for folder in folders:
         deck, cells = folder / "run.sp", folder / "cells.spice"

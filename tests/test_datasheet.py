@@ -144,3 +144,24 @@ def test_rx_table_needs_its_markers(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="rx table markers"):
         datasheet.write_rx_table(readme, "a run", rx_lines())
+
+
+def test_netlist_of_the_logic_bench_is_its_rtl(tmp_path):
+    (tmp_path / "spec" / "logic" / "tt").mkdir(parents=True)
+    assert datasheet.netlist_of(tmp_path, "logic") == "RTL in Icarus"
+
+
+def test_netlist_of_a_bench_without_runs_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no folder of bench logic"):
+        datasheet.netlist_of(tmp_path, "logic")
+
+
+def test_whole_figures_without_a_unit_print_as_counts():
+    count = {"name": "logic_bench", "figure": "logic.failures", "max": 0}
+    ratio = {"name": "startup", "figure": "startup.ref_ratio", "min": 0.95, "max": 1.05}
+    volts = {"name": "los_clears", "figure": "los.los_on_v", "max": 0.1, "unit": "V"}
+    assert datasheet.cell_text(count, [("tt", 0.0, "", "")]) == "0"
+    assert datasheet.cell_text(count, [("tt", 3.0, "", ""), ("tt", 0.0, "", "")]) == "3"
+    assert datasheet.cell_text(ratio, [("tt", 0.99871, "", "")]) == "0.9987"
+    assert datasheet.cell_text(ratio, [("tt", 1.0, "", "")]) == "1.000"
+    assert datasheet.cell_text(volts, [("tt", 0.0, "V", "")]) == "0.000"

@@ -11,7 +11,7 @@ start-up biases every block. All three blocks are drawn (the signal path as `cor
 offset loop as `ocl`, the bias as `ptat`) and placed in one macro, and the figures below come
 from their extracted netlists.
 
-Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision d07b09d, verdict OPEN, unless it says otherwise.
+Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision 6177c74, verdict OPEN, unless it says otherwise.
 
 ## Block diagram
 
@@ -73,8 +73,8 @@ read from each run's netlist.
 | PTAT current after a slow 0 to VCC ramp from rest, over its value at the intended operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | extracted ptat | met |
 | Bandwidth of the Verilog-A model against the transistors, as a percentage error | at most 10 | 0.4833 |  |  |  |  | % | model against extracted core, ocl, ptat | met |
 | Bandwidth that budget-check predicts against the extracted simulation, as a percentage error | at most 10 | 1.187 |  |  |  |  | % | extracted core, ocl, ptat | met |
-| Failures of the loss-of-signal logic's self-checking bench around a model of the detector | at most 0 |  |  |  |  |  |  |  | not measured |
-| Outputs of the loss-of-signal logic left unknown after reset, Icarus | at most 0 |  |  |  |  |  |  |  | not measured |
+| Failures of the loss-of-signal logic's self-checking bench around a model of the detector | at most 0 | 0 |  |  |  |  |  | RTL in Icarus | met |
+| Outputs of the loss-of-signal logic left unknown after reset, Icarus | at most 0 | 0 |  |  |  |  |  | RTL in Icarus | met |
 | Worst setup slack of the routed logic at the slow corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
 | Worst hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
 | Worst setup slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
@@ -89,6 +89,42 @@ read from each run's netlist.
 | Low corner of the offset-cancellation loop | at most 1 | 0.2012 | 0.1375 | 0.1102 | 0.3741 | 0.2511 | MHz | extracted core, ocl, ptat | met |
 | Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 8.132 |  |  |  |  | % | extracted core, ocl, ptat | met |
 | Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 87.40 | 87.86 | 88.52 | 85.58 | 87.54 | deg | extracted core, ocl, ptat | met |
+| Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe | at least 30 | 31.95 |  |  |  |  | dB | extracted core, ocl, ptat; la, laol schematic | met |
+| -3 dB bandwidth of the limiting amplifier, searched upward from 100 MHz | at least 12 | 14.61 |  |  |  |  | GHz | extracted core, ocl, ptat; la, laol schematic | met |
+| Input capacitance of the limiting amplifier per side at 1 GHz, coupling capacitor's plates and wire included | at most 35 | 33.50 |  |  |  |  | fF | extracted core, ocl, ptat; la, laol schematic | met |
+| Least drain voltage of the limiting amplifier's tail current sources | at least 0.3 | 0.4784 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
+| Input-referred noise of the limiting amplifier: output noise to 7 GHz over midband gain | at most 0.6 | 0.2383 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | met |
+| Differential offset at the limiting amplifier's tap after its offset loop, mean +- 3 sigma | -0.5 to 0.5 | -14.55 / 15.05 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | missed |
+| Low corner of the limiting amplifier with its offset loop, searched downward from 100 MHz | at most 1 | 6.998 |  |  |  |  | MHz | extracted core, ocl, ptat; la, laol schematic | missed |
+| Phase margin of the limiting amplifier's offset loop, opened at the bias wires | at least 60 | 75.21 |  |  |  |  | deg | extracted core, ocl, ptat; la, laol schematic | met |
+| Largest HBT collector-emitter voltage of the limiting amplifier, operating point and 1 mApp PRBS7, at 2.625 V | at most 1.5 | 1.467 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
+| Least drain voltage of the limiting amplifier's tails and output cascode under 1 mApp PRBS7 | at least 0.2 | 0.4060 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
+| Droop at the limiting amplifier's tap over seven bit times after a 10 uA step, rxfe's loop and the amplifier's together | at most 0.5 | 0.07409 |  |  |  |  | % | extracted core, ocl, ptat; la, laol schematic | met |
+| Differential output of the limiting amplifier with sq high under 1 mApp PRBS7, highest value | at most -200 | -246.9 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | met |
+| LOS assert level at th = 01, PRBS7 at rxfe's input, 8 uApp within 1 dB | 7.13 to 8.98 | 8.315 |  |  |  |  | uApp | extracted ptat; losdet schematic | met |
+| Smallest step between the assert levels of neighbouring codes | at least 2.5 | 2.909 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
+| Largest step between the assert levels of neighbouring codes | at most 3.5 | 3.280 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
+| Smallest LOS hysteresis over the four codes, deassert over assert amplitude | at least 2 | 3.017 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
+| Largest LOS hysteresis over the four codes, deassert over assert amplitude | at most 4 | 3.191 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
+| Detector's load on each tap of the limiting amplifier, at 5 GHz | at most 10 | 6.908 |  |  |  |  | fF | extracted ptat; losdet schematic | met |
+| Tap noise through the detector's gain stage, referred to the tap, at most what the dark bench injects | at most 5.8 | 5.760 |  |  |  |  | mV | extracted core, ocl, ptat; losdet schematic | met |
+| Dark reading, offset and noise together, below the th = 00 assert level | at least 6 | 5.130 |  |  |  |  | dB | extracted ptat; losdet schematic | missed |
+| det high at any code in the dark, offset and noise together | at most 0 | 0 |  |  |  |  |  | extracted ptat; losdet schematic | met |
+| Detector settling to within 5 % of an amplitude step, up or down | at most 1000 | 74.25 |  |  |  |  | ns | extracted ptat; losdet schematic | met |
+| Bit errors at dout of a 10 Gb/s PRBS7 at 20 uApp through rxfe and the limiting amplifier, sampled at the eye centre | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Bit errors at dout of a 10 Gb/s PRBS7 at 1 mApp through rxfe and the limiting amplifier | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, no device noise | at most 12 | 1.044 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 1 mApp | at most 20 | 0.8725 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, with mismatch | at most 12 | 1.253 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 20 uApp | 400 to 800 | 563.5 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 1 mApp | 400 to 800 | 582.4 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Largest HBT collector-emitter voltage of rxfe and the limiting amplifier, PRBS7 at 1 mApp, at 2.625 V | at most 1.5 | 1.443 |  |  |  |  | V | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Power of la, laol and losdet on both supplies, averaged over a PRBS7 transient at 20 uApp | at most 30 | 29.01 |  |  |  |  | mW | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| los before the drop, after 65 ns of PRBS7 at 16 uApp, code 01 and tsel = 00 | at most 0.1 | 0.000 |  |  |  |  | V | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Clock cycles from det's fall to los's rise at tsel = 00: four counted, two in the synchroniser, and one more edge that the run through the bridges shows | 5 to 7 | 5.198 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| LOS time with tsel = 11 at 156.25 MHz: the detector's delay after a drop to 7 uApp plus 8194 clock cycles | at most 100 | 52.50 |  |  |  |  | us | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Highest dout_p - dout_n with sq_en high and los asserted | at most -200 | -273.3 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Peak-to-peak of dout_p - dout_n with sq_en high and los asserted, under 7 uApp of PRBS7 | at most 10 | 2.507 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
 
 ![transimpedance at the five corners](datasheet_zt.png)
 
@@ -155,10 +191,10 @@ one row on that cell alone):
 
 | Cell | Area (um2) | Configuration | Verdict, revision |
 |---|---|---|---|
-| core | 14,286 | signoff/core.toml | PASS, d07b09d |
-| ocl | 17,678 | signoff/ocl.toml | PASS, d07b09d |
-| ptat | 5,018 | signoff/ptat.toml | PASS, d07b09d |
-| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, d07b09d |
+| core | 14,286 | signoff/core.toml | PASS, 6177c74 |
+| ocl | 17,678 | signoff/ocl.toml | PASS, 6177c74 |
+| ptat | 5,018 | signoff/ptat.toml | PASS, 6177c74 |
+| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, 6177c74 |
 
 ![macro layout](rxfe_layout.png)
 
