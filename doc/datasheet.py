@@ -363,25 +363,31 @@ def write_readme(path, source, lines):
 
 
 def rx_table(lines):
-    """rxfe's rows beside the chain's: each side's row, limit, figure at tt and worst."""
+    """rxfe's rows beside the chain's: each side's row, limit, figure at tt and, for rxfe, worst."""
     by_name = {line["row"]["name"]: line for line in lines}
+
+    def line_of(name):
+        if name not in by_name:
+            raise DatasheetError(f"the rx table names row {name}, which the configuration lacks")
+        return by_name[name]
+
+    def side(line, name):
+        return [f"`{name}`", limit_text(line["row"]), line["cells"][0]]
+
     out = ["| Figure | rxfe row | Limit | tt | Worst | rx row | Limit | tt | Unit |",
            "|---|---|---|---|---|---|---|---|---|"]
     netlists = set()
     for label, ours, theirs in RX_PAIRS:
-        cells = []
-        for name, count in ((ours, 3), (theirs, 2)):
-            if name is None:
-                cells += [""] * (count + 1)
-                continue
-            if name not in by_name:
-                raise DatasheetError(f"the rx table names row {name}, which the configuration lacks")
-            line = by_name[name]
-            cells += [f"`{name}`", limit_text(line["row"]), line["cells"][0]] + ([line["worst"]] if count == 3 else [])
-            if name == theirs and line["netlist"]:
-                netlists.add(line["netlist"])
-        unit = by_name[theirs]["row"].get("unit", "")
-        out.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+        if ours is None:
+            rxfe_cells = [""] * 4
+        else:
+            line = line_of(ours)
+            rxfe_cells = side(line, ours) + [line["worst"]]
+        chain = line_of(theirs)
+        if chain["netlist"]:
+            netlists.add(chain["netlist"])
+        cells = rxfe_cells + side(chain, theirs) + [chain["row"].get("unit", "")]
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
     return out, sorted(netlists)
 
 

@@ -1,7 +1,7 @@
 import subprocess
+from pathlib import Path
 
 import pytest
-from pathlib import Path
 
 from spice.run import SpiceError, figure_of, missing_cosim_models, run_deck
 
