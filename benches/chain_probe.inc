@@ -7,22 +7,22 @@
 .save v(xla.s2p) v(xla.s2n) v(xla.s3p) v(xla.s3n) v(xla.e1) v(xla.e2) v(xla.e3p) v(xla.e3n) v(xla.e4)
 
 .control
-op
-tran 1p 38.6n 0 2p
+* length and judged period from the deck's stimulus
+tran 1p $&prbs_stop 0 2p
 let vdiff = v(dout_p) - v(dout_n)
 set wr_singlescale
 set wr_vecnames
 wrdata eye.txt vdiff
 
-* swing over the two judged periods
-meas tran dout_max max vdiff from=12.9n to=38.6n
-meas tran dout_min min vdiff from=12.9n to=38.6n
+* swing over the judged period
+meas tran dout_max max vdiff from=$&prbs_judged to=$&prbs_stop
+meas tran dout_min min vdiff from=$&prbs_judged to=$&prbs_stop
 let swing_mv = (dout_max - dout_min) * 1e3
 echo "swing_mv = $&swing_mv"
 
-* power of the new blocks on both supplies, over the judged periods
-meas tran i_rx avg i(vccrx) from=12.9n to=38.6n
-meas tran i_logic avg i(vdd) from=12.9n to=38.6n
+* power of the new blocks on both supplies, over the judged period
+meas tran i_rx avg i(vccrx) from=$&prbs_judged to=$&prbs_stop
+meas tran i_logic avg i(vdd) from=$&prbs_judged to=$&prbs_stop
 let rx_power_mw = -(i_rx * v(vcc_rx)[0] + i_logic * v(vdd)[0]) * 1e3
 echo "rx_power_mw = $&rx_power_mw"
 

@@ -14,9 +14,12 @@ rpd pd in 25
 cloadp outp 0 50f
 cloadn outn 0 50f
 
+.save v(outp) v(outn) v(vcc) v(vsteerp) v(vsteern)
+.save v(xcore.outs) v(xcore.outr) v(xcore.xtp.xs.ea) v(xcore.xtp.xs.eb) v(xcore.xtp.xr.ea)
+.save v(xcore.xtp.xr.eb) v(xcore.xpa.ep) v(xcore.xpa.en) v(xcore.xpa.top) v(xcore.xtp.vtail)
+.save v(xbias.base) v(xbias.collector) v(xbias.emitter)
 .control
-op
-tran 1p 38.6n 0 2p
+tran 1p $&prbs_stop 0 2p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

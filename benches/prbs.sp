@@ -16,8 +16,7 @@ cloadn outn 0 50f
 
 .save v(outp) v(outn)
 .control
-op
-tran 1p 38.6n 0 2p
+tran 1p $&prbs_stop 0 2p
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

@@ -14,8 +14,11 @@ rpd pd in 25
 cloadp outp 0 50f
 cloadn outn 0 50f
 
+.save v(outp) v(outn) v(vcc) v(in) v(vsteerp) v(vsteern)
+.save v(xcore.outs) v(xcore.outr) v(xcore.xtp.xs.ea) v(xcore.xtp.xs.eb) v(xcore.xtp.xr.ea)
+.save v(xcore.xtp.xr.eb) v(xcore.xpa.ep) v(xcore.xpa.en) v(xcore.xpa.top) v(xcore.xtp.vtail)
+.save v(xcore.xtp.inr) v(xbias.base) v(xbias.collector) v(xbias.emitter)
 .control
-op
 tran 2p 12.9n 0 4p
 
 * every HBT, collector minus emitter

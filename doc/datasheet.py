@@ -295,8 +295,9 @@ def plots(run, source):
         except eye.EyeError as error:
             raise DatasheetError(str(error)) from None
         crossing = crossing_phase(eye.crossings(times, volts)[0])
-        start = eye.LEAD_IN_PS + eye.JUDGED_FIRST * eye.BIT_PS + crossing
-        stop = eye.LEAD_IN_PS + (eye.JUDGED_LAST + 1) * eye.BIT_PS + crossing
+        pattern = eye.prbs7_pattern()
+        start = pattern.lead_in_ps + pattern.first * pattern.bit_ps + crossing
+        stop = pattern.lead_in_ps + (pattern.last + 1) * pattern.bit_ps + crossing
         for first in np.arange(start, stop - eye.BIT_PS, eye.BIT_PS):
             keep = (times >= first - eye.BIT_PS / 2) & (times <= first + 1.5 * eye.BIT_PS)
             axis.plot(times[keep] - first, volts[keep] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)

@@ -24,8 +24,8 @@ Record         Stimulus
 eye31          PRBS31 (x^31 + x^28 + 1, from all ones), 16384 bits, 20 uApp
 bathtub        the same bits at 20 and 50 uApp, noiseless
 sensitivity    the same bits, amplitude set by bisection, noiseless
-overload       PRBS7, three periods of 127 bits, as the ``prbs`` and ``overload``
-               benches (measure/prbs.py), 20 uApp to 1 mApp
+overload       PRBS7 as in the ``prbs`` bench (measure/prbs.py): the last 16 bits of
+               a period, then the judged period, 20 uApp to 1 mApp
 =============  ==================================================================
 
 The first eight PRBS31 bits are left out of the eye while the first edge settles, so 16376
@@ -152,21 +152,21 @@ are. The figures come from ``make overload-sweep``.
 ================  ============  =======  ==========  ============
 Amplitude (uApp)  Eye (mV)      DJ (ps)  Bit errors  Latency (ps)
 ================  ============  =======  ==========  ============
-20                26.5          0.33     0           17.5
-50                66.3          0.33     0           13.0
-100               132.4         0.33     0           10.5
-200               263.4         0.33     0           10.0
-300               391.9         0.33     0           10.0
-500               636.6         0.33     0           10.5
-700               859.1         0.33     0           10.5
-1000              1141.7        0.33     0           11.5
+20                26.5          0.31     0           20.0
+50                66.2          0.31     0           18.0
+100               132.3         0.31     0           15.0
+200               263.3         0.31     0           13.0
+300               391.7         0.30     0           12.5
+500               636.2         0.30     0           13.0
+700               858.3         0.30     0           13.5
+1000              1140.3        0.30     0           14.0
 ================  ============  =======  ==========  ============
 
 The eye follows zt times the amplitude up to 200 uApp. Beyond that the ``tanh`` limit
 compresses it, to 1.14 V at 1 mApp (14 % under linear), the swing that the model bench
-fitted ``vlim`` to. DJ stays at 0.33 ps at every amplitude. This is a limit of the model,
-not a result for the receiver: the model limits after its poles with a memoryless ``tanh``,
-which leaves every zero crossing where it was.
+fitted ``vlim`` to. DJ stays at 0.30 to 0.31 ps at every amplitude. This is a limit of the
+model, not a result for the receiver: the model limits after its poles with a memoryless
+``tanh``, which leaves every zero crossing where it was.
 The transistors give 1.59 ps at 1 mApp at tt and 6.48 ps at ss_hot (README, Results), so
 overload jitter must be taken from the transistor ``overload`` bench.
 

@@ -1,4 +1,6 @@
-"""Eye of a PRBS bench from $SIGNOFF_DIR/eye.txt: bit errors, jitter and opening at 0 V."""
+"""Eye of a PRBS bench from $SIGNOFF_DIR/eye.txt: bit errors, jitter and opening at 0 V.
+
+python3 -m measure.eye STIMULUS, where STIMULUS names the deck's benches/prbs7_*.inc."""
 
 import math
 import os
@@ -8,7 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.prbs import BIT_PS, JUDGED_FIRST, JUDGED_LAST, LATENCY_MAX_PS, LEAD_IN_PS, bit_pattern
+from measure.prbs import (
+    BIT_PS,
+    HISTORY_BITS,
+    LATENCY_MAX_PS,
+    LEAD_IN_PS,
+    STIMULI,
+    bit_pattern,
+    judged_range,
+)
 
 FILE_NAME = "eye.txt"
 PHASE_STEP_PS = 0.5
@@ -46,9 +56,9 @@ class Pattern:
         return self.lead_in_ps + (self.last + 1) * self.bit_ps + latency_max_ps
 
 
-def prbs7_pattern():
-    """The PRBS7 benches' bits, the last two periods judged."""
-    return Pattern(bit_pattern(), JUDGED_FIRST, JUDGED_LAST)
+def prbs7_pattern(history=HISTORY_BITS):
+    """The PRBS7 benches' bits, one whole period judged after the history bits."""
+    return Pattern(bit_pattern(history), *judged_range(history))
 
 
 def read_waveform(path, pattern=None, latency_max_ps=LATENCY_MAX_PS):
@@ -177,20 +187,24 @@ def judge(times, volts, pattern, latency_max_ps=LATENCY_MAX_PS):
     }
 
 
-def measure(path):
+def measure(path, history=HISTORY_BITS):
     """The figures of a PRBS7 bench's eye.txt."""
-    pattern = prbs7_pattern()
+    pattern = prbs7_pattern(history)
     figures = judge(*read_waveform(path, pattern), pattern)
     del figures["crossing_ps"]
     return figures
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
+        if len(argv) != 1 or argv[0] not in STIMULI:
+            raise EyeError(f"name the deck's stimulus, one of {', '.join(STIMULI)}; got {' '.join(argv) or 'nothing'}")
         if not folder:
             raise EyeError("SIGNOFF_DIR is not set; it names the run folder that holds eye.txt")
-        figures = measure(Path(folder) / FILE_NAME)
+        _, _, history = STIMULI[argv[0]]
+        figures = measure(Path(folder) / FILE_NAME, history)
     except EyeError as error:
         print(f"measure.eye: {error}", file=sys.stderr)
         return 1

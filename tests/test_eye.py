@@ -6,7 +6,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.prbs import BIT_PS, BITS, JUDGED_FIRST, JUDGED_LAST, LEAD_IN_PS, STOP_PS, bit_pattern, prbs7
+from measure.prbs import (
+    BIT_PS,
+    BITS,
+    JUDGED_FIRST,
+    JUDGED_LAST,
+    LEAD_IN_PS,
+    OVERLOAD_HISTORY_BITS,
+    PERIOD_BITS,
+    STOP_PS,
+    bit_pattern,
+    prbs7,
+    stop_ps,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,18 +30,19 @@ TRANSITIONS = [index for index in range(1, BITS) if BITS_ARRAY[index] != BITS_AR
 JUDGED = [index for index in TRANSITIONS if JUDGED_FIRST <= index <= JUDGED_LAST]
 
 
-def waveform(latency=40.0, shifts=None, rising=0.0, falling=0.0, offset=0.0, end=STOP_PS + 100, skip=()):
+def waveform(latency=40.0, shifts=None, rising=0.0, falling=0.0, offset=0.0, end=STOP_PS + 100, skip=(), bits=None):
     """Trapezoidal NRZ of +-SWING with linear ramps, crossing 0 V at each boundary plus latency plus a shift."""
     shifts = shifts or {}
+    bits = BITS_ARRAY if bits is None else np.asarray(bits)
     steps = np.tile([0.6, 1.7, 0.9], int(end / 3.2) + 2)
     times = np.concatenate([[0.0], np.cumsum(steps)])
     times = times[times <= end]
 
-    volts = np.full_like(times, SWING if BITS_ARRAY[0] else -SWING)
-    for index in TRANSITIONS:
-        if index in skip:
+    volts = np.full_like(times, SWING if bits[0] else -SWING)
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1] or index in skip:
             continue
-        direction = 1 if BITS_ARRAY[index] else -1
+        direction = 1 if bits[index] else -1
         centre = LEAD_IN_PS + index * BIT_PS + latency + shifts.get(index, 0.0)
         centre += rising if direction > 0 else falling
         ramp = np.clip((times - centre) / RAMP_PS + 0.5, 0, 1)
@@ -43,17 +56,18 @@ def write(folder, times, volts):
     (Path(folder) / "eye.txt").write_text("\n".join(lines) + "\n")
 
 
-def run_eye(folder, environment=True):
+def run_eye(folder, environment=True, arguments=("prbs7_20u.inc",)):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
     if environment:
         env["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, "-m", "measure.eye"], cwd=ROOT, env=env, capture_output=True, text=True)
+    command = [sys.executable, "-m", "measure.eye", *arguments]
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     return done
 
 
-def figures(folder):
-    done = run_eye(folder)
+def figures(folder, stimulus="prbs7_20u.inc"):
+    done = run_eye(folder, arguments=(stimulus,))
     assert done.returncode == 0, done.stderr
     found = {}
     for line in done.stdout.splitlines():
@@ -77,9 +91,11 @@ def test_prbs7_recurrence_and_balance():
     assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, len(bits)))
 
 
-def test_judged_window_has_transitions_at_both_ends():
+def test_judged_window_is_one_period_with_transitions_at_both_ends():
+    assert JUDGED_LAST - JUDGED_FIRST + 1 == PERIOD_BITS
     assert JUDGED[0] == JUDGED_FIRST
-    assert len(JUDGED) == 128
+    assert JUDGED[-1] == JUDGED_LAST
+    assert len(JUDGED) == 64
 
 
 # Known answers
@@ -96,8 +112,39 @@ def test_clean_nrz_known_latency(tmp_path):
 
 def test_rising_late_falling_early_gives_twice_the_shift(tmp_path):
     found = eye_of(tmp_path, rising=4.0, falling=-4.0)
-    assert found["dj_ps"] == pytest.approx(8.0, rel=0.1)
+    assert found["dj_ps"] == pytest.approx(8.0, abs=0.3)
     assert found["bit_errors"] == 0
+
+
+def test_latency_follows_a_late_record(tmp_path):
+    early = eye_of(tmp_path, latency=40.0)
+    late = eye_of(tmp_path, latency=140.0)
+    assert late["latency_ps"] - early["latency_ps"] == pytest.approx(100.0, abs=1.0)
+    assert late["bit_errors"] == 0
+
+
+def test_two_swapped_bits_give_two_errors(tmp_path):
+    bits = BITS_ARRAY.copy()
+    index = next(index for index in range(JUDGED_FIRST + 20, JUDGED_LAST) if bits[index] != bits[index + 1])
+    bits[index], bits[index + 1] = bits[index + 1], bits[index]
+    found = eye_of(tmp_path, bits=bits)
+    assert found["bit_errors"] == 2
+
+
+def test_stimulus_of_three_whole_periods_is_not_this_pattern(tmp_path):
+    found = eye_of(tmp_path, bits=prbs7(BITS))
+    assert found["bit_errors"] > 20
+
+
+def test_overload_stimulus_judged_after_its_longer_history(tmp_path):
+    bits = bit_pattern(OVERLOAD_HISTORY_BITS)
+    write(tmp_path, *waveform(latency=55.0, bits=bits, rising=1.5, falling=-1.5, end=stop_ps(OVERLOAD_HISTORY_BITS) + 50))
+    found = figures(tmp_path, "prbs7_1m.inc")
+    assert found["bit_errors"] == 0
+    assert found["dj_ps"] == pytest.approx(3.0, abs=0.3)
+    assert found["latency_ps"] == pytest.approx(55.0, abs=1.0)
+    assert found["crossings"] == 64
+    assert figures(tmp_path)["bit_errors"] > 20
 
 
 @pytest.mark.parametrize("first, last", [(6.0, 2.0), (2.0, 6.0)])
@@ -122,7 +169,7 @@ def test_swapped_sign_gives_errors(tmp_path):
     times, volts = waveform()
     write(tmp_path, times, -volts)
     found = figures(tmp_path)
-    assert found["bit_errors"] >= 100
+    assert found["bit_errors"] >= 50
     assert found["eye_mv"] < 0
 
 
@@ -160,6 +207,17 @@ def failure(done):
 
 def test_no_signoff_dir(tmp_path):
     assert "SIGNOFF_DIR" in failure(run_eye(tmp_path, environment=False))
+
+
+@pytest.mark.parametrize("arguments", [(), ("prbs7_unit.inc",), ("prbs7_20u.inc", "prbs7_1m.inc")])
+def test_stimulus_must_be_named(tmp_path, arguments):
+    write(tmp_path, *waveform())
+    assert "stimulus" in failure(run_eye(tmp_path, arguments=arguments))
+
+
+def test_overload_record_too_short_for_its_history(tmp_path):
+    write(tmp_path, *waveform())
+    assert "ends at" in failure(run_eye(tmp_path, arguments=("prbs7_1m.inc",)))
 
 
 def test_missing_file(tmp_path):
@@ -226,4 +284,4 @@ def test_ngspice_rc_front_end(tmp_path):
 
 def test_ngspice_inverted_front_end_fails(tmp_path):
     run_rc_deck(tmp_path, "-1")
-    assert figures(tmp_path)["bit_errors"] >= 100
+    assert figures(tmp_path)["bit_errors"] >= 50

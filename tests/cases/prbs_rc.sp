@@ -7,7 +7,7 @@ eout outp outn pd ref GAIN
 rout outn 0 1k
 .control
 set num_threads=1
-tran 0.5p 38.7n
+tran 0.5p $&prbs_stop
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
