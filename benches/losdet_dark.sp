@@ -13,7 +13,7 @@ losdet dark: offset and noise at the tap, on mismatch samples
 .param noise_step = 20p
 
 * ramp and presets
-.param ramp_low = 3m ramp_high = 16m ramp_up = 4u
+.param ramp_low = 3m ramp_high = 16m ramp_rise = 0.5u ramp_fall = 4u
 .param ramp_on = 0 ramp_sign = 1 noise_on = 0
 .param average_preset = 0 reference_preset = 0
 
@@ -27,17 +27,19 @@ cw_vbt vbt gnd 14f
 cw_vbs vbs gnd 14f
 
 * code: 00, stepped up to 11 during the noise run
-vcode0 code0 0 dc 0 pwl(0 0 70n 0 70.1n {vdd_logic} 90n {vdd_logic} 90.1n 0 110n 0 110.1n {vdd_logic})
-vcode1 code1 0 dc 0 pwl(0 0 90n 0 90.1n {vdd_logic})
+vcode0 code0 0 dc 0 pwl(0 0 35n 0 35.1n {vdd_logic} 40n {vdd_logic} 40.1n 0 45n 0 45.1n {vdd_logic})
+vcode1 code1 0 dc 0 pwl(0 0 40n 0 40.1n {vdd_logic})
 bth0 th0 0 v = 'noise_on * v(code0)'
 bth1 th1 0 v = 'noise_on * v(code1)'
 
-* tap drive: a DC level, a slow exponential ramp up and down, or the offset with noise
+* tap drive: a DC level, an exponential ramp up and down, or the offset with noise
+* The ramp rises in ramp_rise only to set det, and the assert level is read as it falls.
+* The comparator lags a falling level, so a faster fall reads a lower assert level.
 * Unit gaussian noise held for noise_step; its gain is set in the control block so that
 * the tap-referred noise at the gain stage's outputs is dark_noise_mv. Outside the noise
 * run the step is made long, since every step is a breakpoint of the transient.
 vlevel level 0 dc 0 ac 0
-bramp ramp 0 v = 'time < ramp_up ? ramp_low * exp(ln(ramp_high / ramp_low) * time / ramp_up) : ramp_low * exp(ln(ramp_high / ramp_low) * (2 - time / ramp_up))'
+bramp ramp 0 v = 'time < ramp_rise ? ramp_low * exp(ln(ramp_high / ramp_low) * time / ramp_rise) : ramp_high * exp(ln(ramp_low / ramp_high) * (time - ramp_rise) / ramp_fall)'
 vnoise unit 0 dc 0 trrandom(2 {noise_step} 0 1 0) ac 1
 
 * The noise takes the shape of rxfe's output noise, fitted from its .noise spectrum as
@@ -71,7 +73,7 @@ xdet tapp tapn th0 th1 det vbt vcc vdd gnd losdet
 cdet det gnd 5f
 
 .ic v(xdet.average) = {average_preset} v(xdet.reference) = {reference_preset}
-.save v(xdet.servo) v(level) v(dark_value) v(step_value) v(tapp) v(tapn) v(det) v(th0) v(th1)
+.save v(xdet.servo) v(level) v(dark_value) v(step_value) v(tapp) v(tapn) v(det)
 + v(xdet.average) v(xdet.reference) v(xdet.gainp) v(xdet.gainn)
 + v(xdet.rect_gain) v(xdet.rect_limit) v(xdet.dummy_gain) v(xdet.dummy_limit)
 
@@ -110,19 +112,19 @@ let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(x
 setplot dc1
 let symmetric = (reading + dc2.reading) / 2
 
-* this sample's assert level at th = 00, from slow ramps up and down of either sign
+* this sample's assert level at th = 00, from ramps up and down of either sign
 alterparam noise_step = 1
 alterparam ramp_on = 1
 alterparam average_preset = $average_dark
 alterparam reference_preset = $reference_dark
 reset
-tran 1n 8u 0 2n
+tran 1n 4.5u 0 2n
 let tap = v(tapp) - v(tapn)
 meas tran assert_positive find tap when v(det) = 0.6 fall = 1
 set assert_positive = "$&assert_positive"
 alterparam ramp_sign = -1
 reset
-tran 1n 8u 0 2n
+tran 1n 4.5u 0 2n
 let tap = v(tapn) - v(tapp)
 meas tran assert_negative find tap when v(det) = 0.6 fall = 1
 set assert_negative = "$&assert_negative"
@@ -131,17 +133,20 @@ set assert_00 = "$&assert_00"
 alterparam ramp_sign = 1
 
 * dark: offset and noise, det must stay low at every code
+* Code 00 runs until 35 ns, then 01, 10 and 11 for 5 ns each. The reading is averaged from
+* 20 ns, which gives 00 half the weight and each other code a sixth. det is checked from
+* 30 ns, three averaging time constants after the dark presets.
 alterparam ramp_on = 0
 alterparam noise_on = 1
 alterparam noise_step = $noise_step
 reset
 alter enoise gain = $noise_gain
-tran 5p 130n 0 20p
+tran 5p 50n 0 20p
 let reading = (v(xdet.rect_gain) + v(xdet.rect_limit) - v(xdet.dummy_gain) - v(xdet.dummy_limit)) / 2
 let input = (v(xdet.gainp) - v(xdet.gainn)) / $stage_gain
-meas tran noise_rms rms input from = 10n to = 130n
-meas tran dark_reading avg reading from = 10n to = 130n
-meas tran det_max max v(det) from = 30n to = 130n
+meas tran noise_rms rms input from = 20n to = 50n
+meas tran dark_reading avg reading from = 20n to = 50n
+meas tran det_max max v(det) from = 30n to = 50n
 set dark_reading = "$&dark_reading"
 set noise_rms = "$&noise_rms"
 let det_high = det_max gt 0.6

@@ -363,3 +363,22 @@ synchroniser flops and its count of four then cleared ``los`` at 87 ns. The benc
 the two averaging nodes by ``.ic`` to their level under 16 uApp, read in that run just before
 the drop, as the ``losdet`` bench does for its calibration. The detector's settling from the
 dark keeps its own bench, ``losdet_settle``.
+
+DC sweeps lost the detector's comparator where it flips
+--------------------------------------------------------
+
+To cut the CPU time of ``losdet_dark``, its two ramps were replaced by DC sweeps up and down,
+each point starting from the last one so that the sweep follows the comparator's hysteresis.
+At the points where ``det`` flips, Newton did not converge even in 5,000 iterations, and
+ngspice started those points again with gmin stepping. With 500 iterations that found the
+new state on 29 of 30 samples and stopped the sweep on sample 12. With 5,000 it found all
+30, but the iterations cost more than the ramps. The bench keeps its ramps. Each now rises in
+0.5 us, which only has to set ``det``, and falls over 4 us as before, since the fall sets
+the lag: the assert levels of the 30 samples moved by under 0.03 %.
+
+The lag is larger than the averaging RC suggests. On sample 8 the DC sweep that did converge
+put the assert level at 5.25 mV, and falls over 4, 8, 16 and 32 us read it 4.3, 2.9, 1.8 and
+1.2 % lower. Each doubling of the fall time cuts the lag by a factor of 0.64, close to the
+2^(-2/3) of a slow pass through the fold of a circuit with hysteresis. The dark margin
+therefore reads about 0.35 dB low. By the same law, the 1 % that the ``losdet`` ramps showed
+against ramps four times slower is about 1.7 % against a DC level.

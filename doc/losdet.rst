@@ -102,8 +102,9 @@ Results at tt
 From ``signoff sim signoff/rxfe.toml BENCH --corner tt`` for each of ``losdet``,
 ``losdet_noise``, ``losdet_dark`` and ``losdet_settle``, on the sources of revision b48a5b8,
 with the detector as a schematic and the stand-in below. The figure without mismatch comes
-from ``losdet_dark`` with ``--samples 0``. Levels are PRBS7 amplitudes, peak at the tap and
-peak to peak at rxfe's input.
+from ``losdet_dark`` with ``--samples 0``. The two dark rows were run again after
+``losdet_dark`` was cut to 50 ns of noise (see Benches). Levels are PRBS7 amplitudes, peak at
+the tap and peak to peak at rxfe's input.
 
 .. list-table::
    :header-rows: 1
@@ -146,11 +147,11 @@ peak to peak at rxfe's input.
      -
      - mV rms
    * - Dark reading below the th = 00 assert level
-     - 6.42
+     - 5.99
      - at least 6
      - dB
    * - The same on 30 mismatch samples
-     - 5.13 to 7.91
+     - 4.87 to 7.93
      - at least 6
      - dB
    * - det high in the dark at any code, 30 samples
@@ -205,20 +206,31 @@ noise from ``trrandom``, shaped like rxfe's output noise and scaled so that the 
 through the gain stage matches ``dark_noise_mv`` = 5.8 mV, with the amplifier's 0.5 mV
 residual offset. The row ``los_dark_noise`` holds the ``.noise`` figure under that value. On
 each of 30 mismatch samples the bench finds the sample's own th = 00 assert level from ramps
-of either sign (their geometric mean, since a residual offset parts them), runs 120 ns of
+of either sign (their geometric mean, since a residual offset parts them), runs 50 ns of
 noise while the code steps from 00 to 11, and reads the mean of the rectifiers' difference
-as a DC level from the same sample's DC sweep of either sign. ``losdet_settle`` steps a DC
-level of 50 mV at the tap on and off at code 11 and reads when the averaging node's
-difference stays within 5 % of its final value.
+over the last 30 ns as a DC level from the same sample's DC sweep of either sign. Code 00
+runs until 35 ns and every other code for 5 ns, so 00 has half the weight in that mean, and
+``det`` is checked from 30 ns. Each ramp rises in 0.5 us and falls over 4 us. The comparator
+lags the falling level, so the assert level reads about 4 % (0.35 dB) low and the margin
+with it (``doc/failures.rst``). A sample's noise is fixed by its seed, but a mean over 30 ns
+of it leaves about 0.3 dB (sigma) of statistical error in the margin, against 0.16 dB over
+120 ns. ``losdet_settle`` steps a DC level of 50 mV at the tap on and off at code 11 and
+reads when the averaging node's difference stays within 5 % of its final value.
 
 Open items
 ----------
 
-- The dark case on mismatch samples. Over 30 samples the margin is 5.13 to 7.91 dB (0.83 dB
-  sigma, 7 samples under 6 dB), while the dark reading itself stays within 2.75 to 3.03 mV.
-  The spread is in the th = 00 level: the rectifiers against their dummies (about 1 mV of
-  reading), the servo's own offset, which the DC ramps of either sign only partly cancel,
-  and the gain of the undegenerated limiting stage, which follows its tail current.
+- The dark case on mismatch samples. Over 30 samples the margin is 4.87 to 7.93 dB (0.86 dB
+  sigma, 8 samples under 6 dB), while the dark reading itself stays within 2.64 to 3.07 mV,
+  most of that spread being the noise run's statistical error. The spread of the margin is
+  in the th = 00 level: the rectifiers against their dummies (about 1 mV of reading), the
+  servo's own offset, which the DC ramps of either sign only partly cancel, and the gain of
+  the undegenerated limiting stage, which follows its tail current.
+- Code steps in the dark. On sample 8 of ``losdet_dark`` without noise, the steps of th0 and
+  th1 (0.1 ns edges) kick the averaging node 4 to 15 mV towards the threshold for a few ns,
+  and each code's threshold current loads the rectifiers. Over the noise run the mean
+  reading sits about 0.2 mV below the reading at th = 00, so the margin reads about 0.15 dB
+  higher than a mean at th = 00 alone would give.
 - Corners. At ss_hot the calibration PRBS7 reads 21 mV against 36 mV at tt and no code trips
   inside the ramp's 4 to 35 mV (``signoff sim signoff/rxfe.toml losdet --corner ss_hot``), so
   the threshold and the reading do not track yet. The crossings and the drawing follow.

@@ -428,10 +428,13 @@ come with the corners.
 | `chain` | 11 (10 mismatch samples) | 363 s | 38.6 ns of PRBS7 at 20 uApp through rx |
 | `chain_overload` | 2 (2.5 and 2.625 V) | 357 s | the same at 1 mApp |
 | `los` | 1 | 329 s | 180 ns: the drop to 7 uApp, the logic in d_cosim, the squelch |
-| `losdet_dark` | 30 mismatch samples | 325 s | DC sweeps, ramps of either sign, 130 ns of noise |
+| `losdet_dark` | 30 mismatch samples | 51 s | DC sweeps, ramps of either sign, 50 ns of noise |
 | `losdet` | 1 | 284 s | ramps at four codes, one PRBS7 period, a dark transient |
 | `la_tran` | 2 (2.5 and 2.625 V) | 64 s | 14 ns of PRBS7 at 1 mApp, then the squelch |
 | `la_ac`, `la_stab`, `la_noise`, `la_droop`, `losdet_noise`, `losdet_settle` | 16 | 24 s | small-signal and noise runs, a 2 ns step, a 1.22 us transient of DC steps |
+
+The time of `losdet_dark` comes from a run of that bench alone, three runs at a time, after its
+noise run was cut from 130 to 50 ns. The longer run took 124 s in the same way.
 
 The rows of the new blocks (la_*, laol_margin, los_*, chain_*, rx_power, squelch*) are in
 the results table above, at tt only, each with the reason that its corners come with the
