@@ -2,9 +2,11 @@ rx chain_overload: 10 Gb/s PRBS7 at 1 mApp about 0.5 mA through rxfe and the lim
 .include cells/rxfe.sp
 .include cells/rxfe_wires.sp
 .include cells/rx.sp
+.include cells/rxbias.sp
 .include cells/la.sp
 .include cells/laol.sp
 .include cells/losdet.sp
+.include benches/rx_state.inc
 
 * supplies
 vcc vcc 0 {vdd}

@@ -1,11 +1,14 @@
 rxfe la_noise: the limiting amplifier's own input-referred noise to 7 GHz
 .include cells/rxfe.sp
 .include cells/rxfe_wires.sp
+.include cells/rxbias.sp
 .include cells/la.sp
 .include cells/laol.sp
+.include benches/rx_state.inc
 
-* supply
+* supplies
 vcc vcc 0 {vdd}
+vccrx vcc_rx 0 {vdd}
 
 * rxfe biases the amplifier and keeps its own loads, so its noise stays out of the figure
 ipd 0 pd dc 10u
@@ -15,13 +18,14 @@ cloadp outp 0 50f
 cloadn outn 0 50f
 
 * The amplifier is driven through rxfe's own output resistance, 114 ohm a side,
-* made noiseless.
+* made noiseless. Its HBTs run without self-heating, as in la_ac.
 vsrc drivep 0 dc 0 ac 1
 esrc driven 0 drivep 0 -1
 rdrivep drivep inp 114 noisy=0
 rdriven driven inn 114 noisy=0
-xla inp inn doutp doutn tapp tapn biasp biasn sq vbt vcc gnd la
-xlaol doutp doutn biasp biasn vbt vcc gnd laol
+xrxbias vbp vbf vpd vcc_rx gnd rxbias
+xla inp inn doutp doutn tapp tapn senp senn tail biasp biasn sq vbp vbf vpd vcc_rx gnd la selft=0
+xlaol senp senn tail biasp biasn vbf vcc_rx gnd laol
 vsq sq 0 dc 0
 
 * loads

@@ -1,12 +1,14 @@
 rxfe la_tran: limiting amplifier under 1 mApp PRBS7, HBT Vce, tails, power and squelch
 .include cells/rxfe.sp
 .include cells/rxfe_wires.sp
+.include cells/rxbias.sp
 .include cells/la.sp
 .include cells/laol.sp
+.include benches/rx_state.inc
 
-* supplies: the amplifier and its loop have their own source, so their current is read apart
+* supplies: the amplifier, its loop and their bias have their own source, read apart
 vcc vcc 0 {vdd}
-vccla vccla 0 {vdd}
+vccla vcc_rx 0 {vdd}
 
 * photodiode: PRBS7 at 1 mApp, 150 fF, 25 ohm
 .include benches/prbs7_1m.inc
@@ -14,8 +16,9 @@ cpd pd 0 150f
 rpd pd in 25
 
 * amplifier and loop
-xla outp outn doutp doutn tapp tapn biasp biasn sq vbt vccla gnd la
-xlaol doutp doutn biasp biasn vbt vccla gnd laol
+xrxbias vbp vbf vpd vcc_rx gnd rxbias
+xla outp outn doutp doutn tapp tapn senp senn tail biasp biasn sq vbp vbf vpd vcc_rx gnd la
+xlaol senp senn tail biasp biasn vbf vcc_rx gnd laol
 
 * squelch from 10 ns on, at the logic level
 vsq sq 0 pwl(0 0 10n 0 10.1n {vdd_logic})
@@ -24,31 +27,33 @@ vsq sq 0 pwl(0 0 10n 0 10.1n {vdd_logic})
 cdoutp doutp 0 50f
 cdoutn doutn 0 50f
 
-.save v(doutp) v(doutn) v(tapp) v(tapn) v(xla.s2p) v(xla.s2n) v(xla.s3p) v(xla.s3n)
-+ v(xla.e1) v(xla.e2) v(xla.e3p) v(xla.e3n) v(xla.e4) v(xla.t4) i(vccla) v(vccla)
+.save v(doutp) v(doutn) v(tapp) v(tapn) v(xla.fc) v(xla.g1p) v(xla.g1n) v(tail)
++ v(xla.s2p) v(xla.s2n) v(xla.e2) v(senp) v(senn) v(xla.e3p) v(xla.e3n)
++ v(xla.e4) v(xla.t4) v(xla.mfixed) i(vccla) v(vcc_rx)
 .control
-op
 tran 2p 14n 0 4p
 
-* power of the amplifier and its loop, before the squelch
+* power of the amplifier, its loop and their bias, before the squelch
 meas tran i_la avg i(vccla) from=2n to=10n
-meas tran v_la avg v(vccla) from=2n to=10n
+meas tran v_la avg v(vcc_rx) from=2n to=10n
 let la_i_ma = -i_la * 1e3
 let la_p_mw = la_i_ma * v_la
 echo "la_i_ma = $&la_i_ma"
 echo "la_p_mw = $&la_p_mw"
 
 * every HBT, collector minus emitter; the mute pair shares outp and e4 with xq4n
-let vce_1p = v(tapn) - v(xla.e1)
-let vce_1n = v(tapp) - v(xla.e1)
+let vce_fp = v(xla.fc) - v(xla.g1p)
+let vce_fn = v(xla.fc) - v(xla.g1n)
+let vce_1p = v(tapn) - v(tail)
+let vce_1n = v(tapp) - v(tail)
 let vce_2p = v(xla.s2n) - v(xla.e2)
 let vce_2n = v(xla.s2p) - v(xla.e2)
-let vce_3p = v(xla.s3n) - v(xla.e3p)
-let vce_3n = v(xla.s3p) - v(xla.e3n)
+let vce_3p = v(senn) - v(xla.e3p)
+let vce_3n = v(senp) - v(xla.e3n)
 let vce_4p = v(doutn) - v(xla.e4)
 let vce_4n = v(doutp) - v(xla.e4)
 let la_vce_max_v = 0
-foreach name vce_1p vce_1n vce_2p vce_2n vce_3p vce_3n vce_4p vce_4n
+foreach name vce_fp vce_fn vce_1p vce_1n vce_2p vce_2n vce_3p vce_3n vce_4p vce_4n
   let top = vecmax($name)
   if top > la_vce_max_v
     let la_vce_max_v = top
@@ -57,14 +62,15 @@ end
 echo "la_vce_max_v = $&la_vce_max_v"
 
 * tails under overload: the current sources' drains and the output cascode
-let tail_1 = vecmin(v(xla.e1))
+let tail_1 = vecmin(v(tail))
 let tail_2 = vecmin(v(xla.e2))
 let tail_3p = vecmin(v(xla.e3p))
 let tail_3n = vecmin(v(xla.e3n))
 let tail_4 = vecmin(v(xla.t4))
 let tail_4c = vecmin(v(xla.e4) - v(xla.t4))
+let tail_mute = vecmin(v(xla.mfixed))
 let tail_overload_min_v = tail_1
-foreach name tail_2 tail_3p tail_3n tail_4 tail_4c
+foreach name tail_2 tail_3p tail_3n tail_4 tail_4c tail_mute
   if $name < tail_overload_min_v
     let tail_overload_min_v = $name
   end

@@ -3,9 +3,11 @@ rx los: loss of signal through the detector and the logic in d_cosim, then the s
 .include cells/rxfe_wires.sp
 .include cells/rx.sp
 .include cells/rx_logic.sp
+.include cells/rxbias.sp
 .include cells/la.sp
 .include cells/laol.sp
 .include cells/losdet.sp
+.include benches/rx_state.inc
 
 * The light is PRBS7 at 16 uApp, then from 70 ns at 7 uApp, just under the 8 uApp that code 01
 * asserts at. The logic counts 4 cycles (tsel = 00) with the squelch enabled.
