@@ -8,6 +8,11 @@ rx chain_overload: 10 Gb/s PRBS7 at 1 mApp about 0.5 mA through rxfe and the lim
 .include cells/losdet.sp
 .include benches/rx_state.inc
 
+* Each operating point of the whole receiver leans on gmin stepping, which is lost at some
+* corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
+* from every node keeps it at all of them.
+.options rshunt=1e9
+
 * supplies
 vcc vcc 0 {vdd}
 vccrx vcc_rx 0 {vdd}

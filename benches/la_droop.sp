@@ -6,6 +6,11 @@ rxfe la_droop: droop at the limiting amplifier's tap over seven equal bits, rxfe
 .include cells/laol.sp
 .include benches/rx_state.inc
 
+* Each operating point of the whole receiver leans on gmin stepping, which is lost at some
+* corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
+* from every node keeps it at all of them.
+.options rshunt=1e11
+
 * supplies
 vcc vcc 0 {vdd}
 vccla vcc_rx 0 {vdd}

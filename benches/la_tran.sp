@@ -6,6 +6,12 @@ rxfe la_tran: limiting amplifier under 1 mApp PRBS7, HBT Vce, tails, power and s
 .include cells/laol.sp
 .include benches/rx_state.inc
 
+* At ff_hot the run stopped with "timestep too small" in one of rxfe's HBTs early in the run,
+* and operating points of the whole receiver lean on gmin stepping (doc/failures.rst,
+* "Operating points of the whole receiver"). The overload bench's steps and a stronger shunt
+* from every node keep both at every corner.
+.options rshunt=1e9
+
 * supplies: the amplifier, its loop and their bias have their own source, read apart
 vcc vcc 0 {vdd}
 vccla vcc_rx 0 {vdd}
@@ -31,7 +37,7 @@ cdoutn doutn 0 50f
 + v(xla.s2p) v(xla.s2n) v(xla.e2) v(senp) v(senn) v(xla.e3p) v(xla.e3n)
 + v(xla.e4) v(xla.t4) v(xla.mfixed) i(vccla) v(vcc_rx)
 .control
-tran 2p 14n 0 4p
+tran 1p 14n 0 2p
 
 * power of the amplifier, its loop and their bias, before the squelch
 meas tran i_la avg i(vccla) from=2n to=10n

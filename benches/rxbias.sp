@@ -34,20 +34,20 @@ btemp kelvin 0 v=temper+273.15
 
 * intended state
 .nodeset v(xbias.base)=0.75 v(xbias.collector)=0.75 v(xbias.emitter)=0.05
-.nodeset v(xbias.cascode)=1.7 v(xbias.mirror)={vdd-1.1} v(xbias.sense)=0.8
+.nodeset v(xbias.cascode)=1.7 v(xbias.mirror)={vdd-1.1}
 .nodeset v(xbias.vbe_base)=0.75 v(xbias.vbe_collector)=0.75 v(xbias.vbe_drive)=1.7
 .nodeset v(xbias.vbe_mirror)={vdd-1.1} v(xbias.flat)=0.88 v(xbias.difference)=0.85
-.nodeset v(xbias.sink)=0.8 v(xbias.start)=0 v(xbias.vbe_start)=0
+.nodeset v(xbias.sink)=0.8
 .nodeset v(vbp)=0.44 v(vbf)=0.44 v(vpd)={vdd-0.7}
 
 * rest for the ramp
 * ngspice also starts a uic transient from the nodeset values, which hands the ramp a
 * running cell. These zero ICs hold the transient at rest and leave the op alone.
 .ic v(xbias.base)=0 v(xbias.collector)=0 v(xbias.emitter)=0
-.ic v(xbias.cascode)=0 v(xbias.mirror)=0 v(xbias.sense)=0
+.ic v(xbias.cascode)=0 v(xbias.mirror)=0
 .ic v(xbias.vbe_base)=0 v(xbias.vbe_collector)=0 v(xbias.vbe_drive)=0
 .ic v(xbias.vbe_mirror)=0 v(xbias.flat)=0 v(xbias.difference)=0
-.ic v(xbias.sink)=0 v(xbias.start)=0 v(xbias.vbe_start)=0
+.ic v(xbias.sink)=0
 .ic v(vbp)=0 v(vbf)=0 v(vpd)=0
 
 .save v(vcc) v(vbp) v(vbf) v(vpd) i(vcc) i(vcopyp) i(vcopyf) i(vcopyd) v(rep) v(kelvin)

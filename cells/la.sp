@@ -28,6 +28,22 @@ xqfn fc bn g1n gnd npn13G2 Nx=1 selft={selft}
 xmfp g1p vbp gnd gnd sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=4p pd=23u ps=26u $ 200 uA
 xmfn g1n vbp gnd gnd sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=4p pd=23u ps=26u
 
+* thermal lag on the followers
+* Stage 1's HBTs heat on signal and take about 8 % more gain below 30 MHz, with a time
+* constant near 5 ns, so the tap rises by 0.6 % over seven bits after a step. This pair pulls
+* more current from each follower as its own output rises, through a 5 ns low-pass, and
+* takes the same 8 % off the followers' gain below 30 MHz. Its conductance is 1 / (R/2 + 1/gm)
+* of rppd and the tails' PTAT current, and it feeds back negatively, so it cannot latch.
+xqlp g1p blp elp gnd npn13G2 Nx=1 selft={selft}
+xqln g1n bln eln gnd npn13G2 Nx=1 selft={selft}
+xrle elp eln gnd rppd w=1u l=4.8u $ 1.3k
+xrlp g1p blp gnd rppd w=0.5u l=76.7u $ 40k
+xrln g1n bln gnd rppd w=0.5u l=76.7u
+xclp blp gnd cap_cmim w=9.1u l=9.1u $ 125 fF
+xcln bln gnd cap_cmim w=9.1u l=9.1u
+xmtlp elp vbp gnd gnd sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.6p as=0.6p pd=3.5u ps=3.5u $ 25 uA
+xmtln eln vbp gnd gnd sg13_lv_nmos w=2.5u l=0.5u ng=1 ad=0.6p as=0.6p pd=3.5u ps=3.5u
+
 * stage 1, collectors are the tap
 xrd1 vcc top1 gnd rppd w=5u l=21.7u $ 1.14k, 0.88 V
 xmd1 top1 vpd vcc vcc sg13_lv_pmos w=96u l=1u ng=24 ad=16.3p as=17p pd=104u ps=112u

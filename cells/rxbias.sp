@@ -42,27 +42,26 @@ xq2_30 collector base emitter gnd npn13G2 Nx=1 selft=0
 xq2_31 collector base emitter gnd npn13G2 Nx=1 selft=0
 xq2_32 collector base emitter gnd npn13G2 Nx=1 selft=0
 
-* PTAT resistor
-xr emitter gnd gnd rppd w=2u l=66.51u b=0 $ 8.7 kohm, VT ln 8 at 6.25 uA a branch
+* PTAT resistor, two 8.7 kohm units for 12.5 uA a branch
+* The core runs at twice the current a unit would need. ngspice's gmin stepping puts a
+* conductance on every internal node of the 36 HBTs, and at 6.25 uA a branch the lines
+* moved so far on the way down that the limiting amplifier's operating point often failed.
+xr_1 emitter gnd gnd rppd w=2u l=66.51u b=0
+xr_2 emitter gnd gnd rppd w=2u l=66.51u b=0
 
 * collector cascodes, which hold the xq2 collectors near one Vbe
-xmc1 cascode cascode base gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmc2 mirror cascode collector gnd sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmc1 cascode cascode base gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmc2 mirror cascode collector gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * core mirror, one 5 um finger per 6.25 uA
-xmp1 cascode mirror vcc vcc sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmp2 mirror mirror vcc vcc sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmp1 cascode mirror vcc vcc sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmp2 mirror mirror vcc vcc sg13_hv_pmos w=10u l=4u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * PTAT start-up
-* xms2 holds the start node high while the cascode line is low, and xms1 pulls the
-* mirror gate down. The sense diode, fed by a small copy of the core, then turns xms3
-* on. We sense a copy rather than the cascode line, because that line floats up to
-* 0.9 V with the supply while the core is off and would already hold the start-up off.
-xms1 mirror start gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms2 start cascode vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xms3 start sense gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xms4 sense mirror vcc vcc sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 0.6 uA
-xms5 sense sense gnd gnd sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* A trickle of about 40 nA from vcc into the cascode diode leaves the core no state
+* without current, so there is one DC solution and nothing to switch off. It adds
+* about 0.15 % to I_P.
+xmsp cascode gnd vcc vcc sg13_hv_pmos w=0.3u l=120u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Vbe over rppd
 * The follower xmf holds Vbe of xq3 across xr1 and carries that current, which xmp3
@@ -78,10 +77,10 @@ xmp3 vbe_drive vbe_mirror vcc vcc sg13_hv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps
 * dominant pole; without it the loop rings after a step.
 xcd vbe_drive gnd cap_cmim w=20u l=20u
 
-* Vbe start-up, the same scheme on the loop's own drive node
-xmg1 vbe_mirror vbe_start gnd gnd sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg2 vbe_start vbe_drive vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmg3 vbe_start vbe_drive gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Vbe start-up
+* A PTAT copy of 0.3 uA into the drive node does the same for this loop. xq3 takes it
+* on top of the mirrored current, which raises its Vbe, and so the Vbe line, by 0.2 %.
+xmsg vbe_drive mirror vcc vcc sg13_hv_pmos w=0.6u l=10u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * vbp reference, 16 core fingers
 xmpp vbp mirror vcc vcc sg13_hv_pmos w=80u l=4u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ 100 uA

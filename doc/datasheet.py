@@ -40,7 +40,7 @@ RX_PAIRS = [
 ]
 PLOTS = {"zt": "doc/datasheet_zt.png", "eye": "doc/datasheet_eye.png", "noise": "doc/datasheet_noise.png"}
 LEAVES = ("core", "ocl", "ptat")
-RX_CELLS = ("la", "laol", "losdet")   # rx's blocks, schematic until they are drawn
+RX_CELLS = ("rxbias", "la", "laol", "losdet")   # rx's blocks, schematic until they are drawn
 
 
 class DatasheetError(Exception):
@@ -154,7 +154,7 @@ def bench_of(row):
 
 def netlist_kind(deck, cells):
     """What one run simulated: which drawn cells its deck instantiates, extracted or not."""
-    used = [cell for cell in LEAVES + RX_CELLS if re.search(rf"^\s*x\S*\s.*\b{cell}\s*$", deck, re.M | re.I)]
+    used = [cell for cell in LEAVES + RX_CELLS if re.search(rf"^\s*x\S*\s.*\b{cell}(\s+\w+=\S+)*\s*$", deck, re.M | re.I)]
     drawn = [cell for cell in used if re.search(rf"^\*\s*{cell}, extracted by Magic", cells, re.M)]
     if not drawn:
         return "schematic"
@@ -364,7 +364,7 @@ def write_readme(path, source, lines):
 
 
 def rx_table(lines):
-    """rxfe's rows beside the chain's: each side's row, limit, figure at tt and, for rxfe, worst."""
+    """rxfe's rows beside the chain's: each side's row, limit, figure at tt and worst."""
     by_name = {line["row"]["name"]: line for line in lines}
 
     def line_of(name):
@@ -373,17 +373,16 @@ def rx_table(lines):
         return by_name[name]
 
     def side(line, name):
-        return [f"`{name}`", limit_text(line["row"]), line["cells"][0]]
+        return [f"`{name}`", limit_text(line["row"]), line["cells"][0], line["worst"]]
 
-    out = ["| Figure | rxfe row | Limit | tt | Worst | rx row | Limit | tt | Unit |",
-           "|---|---|---|---|---|---|---|---|---|"]
+    out = ["| Figure | rxfe row | Limit | tt | Worst | rx row | Limit | tt | Worst | Unit |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     netlists = set()
     for label, ours, theirs in RX_PAIRS:
         if ours is None:
             rxfe_cells = [""] * 4
         else:
-            line = line_of(ours)
-            rxfe_cells = side(line, ours) + [line["worst"]]
+            rxfe_cells = side(line_of(ours), ours)
         chain = line_of(theirs)
         if chain["netlist"]:
             netlists.add(chain["netlist"])

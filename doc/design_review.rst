@@ -237,3 +237,45 @@ now.
        ``startup`` at all five corners; ``ocl_integrator_short`` moves the low corner to
        1.66 MHz at ff_cold and fails ``ocl_low_corner`` at three corners (run of revision
        d07b09d). Every row of that run reads "met" on the extracted cells.
+   * - R27
+     - The squelch opens the amplifier's offset loop: ``laol`` sensed ``dout``, which the mute
+       holds, so its integrator ran to a rail and the receiver locked up from reset with
+       ``sq_en`` set.
+     - serious
+     - ``laol`` senses stage 3's collectors, which ``sq`` does not force.
+     - ``la_ac`` takes the operating point again with ``sq`` at the logic level and prints
+       the tap (row ``la_tap_muted``, at most 10 mV, every corner). RUN_R27
+   * - R28
+     - PTAT tails on the loads' resistor make every level drop PTAT, and a flat bias
+       reference cannot suit both ss_hot and ss_cold; a PTAT output tail moves the squelch.
+     - serious
+     - ``rxbias`` makes I_P on rppd for the gain stages' tails, I_F (flat, on rppd) for the
+       output stage, the followers' collectors and the mute, and I_P - 0.72 I_F, which pmos
+       sources feed into each gain stage's common-mode node so that its drop resistor carries
+       0.72 I_F. ``laol`` holds stage 1's tail at 0.35 V instead of the bias at 0.62 vcc.
+     - ``doc/la.rst`` tables each stage's gain and every node's level from RUN_R28.
+   * - R29
+     - The low corner has no free route: stage 1's 60 kohm input holds the coupling corner
+       above 1.7 MHz, and larger capacitors or resistors load the input past 35 fF.
+     - serious
+     - Emitter followers in front of stage 1 (``doc/la.rst``, "Low corner", with the routes'
+       costs). The review's second cause, an electrothermal shelf, came from an AC analysis
+       that gives self-heating the wrong sign (``doc/failures.rst``): self-heating raises the
+       gain below 30 MHz, so the AC benches run the amplifier without it.
+     - ``la_ac`` at the five corners (row ``la_low_corner``, with ``la_cin`` and ``la_bw`` from
+       the same netlist); ``tests/test_thermal_ac.py``. RUN_R29
+   * - R31
+     - At five corners the new blocks' runs alone would pass CI's budget before any dark
+       sample.
+     - serious
+     - Each PRBS transient judges one whole period after a short history of the pattern,
+       saves only the vectors its figures use and runs no separate operating point; the dark
+       case runs 50 ns of noise; the README's bench table gives each bench's run-seconds.
+     - RUN_R31
+   * - R32
+     - One milliwatt of power headroom: a bias cell, a follower or a replica could pass the
+       30 mW row, and a part on ``vcc`` is read by no row.
+     - moderate
+     - ``rxbias``, the followers and every other new part sit on ``vcc_rx``; the power table in
+       ``doc/la.rst``.
+     - ``chain`` at tt (row ``rx_power``). RUN_R32

@@ -382,3 +382,55 @@ put the assert level at 5.25 mV, and falls over 4, 8, 16 and 32 us read it 4.3, 
 2^(-2/3) of a slow pass through the fold of a circuit with hysteresis. The dark margin
 therefore reads about 0.35 dB low. By the same law, the 1 % that the ``losdet`` ramps showed
 against ramps four times slower is about 1.7 % against a DC level.
+
+ngspice's AC analysis gets the HBTs' self-heating backwards
+-----------------------------------------------------------
+
+The first cut's low corner of 7 MHz was put down to a 2 dB "electrothermal shelf": ``la_ac``
+showed the gain about 0.6 dB lower per stage below 30 MHz, the thermal time constant of
+npn13G2 (near 5 ns at every size). A first redesign cancelled that shelf with a small
+cross-coupled pair on stage 2, cross-coupled through a 5 ns low-pass, and ``la_ac`` then read a
+corner of 0.2 to 0.4 MHz. The droop bench disagreed: the tap rose 9 % over 20 ns after a step,
+where rxfe's own output rose 4 %. A single pair of the kit's HBTs (0.6 mA a side, 260 ohm
+loads, ``tests/cases/pair_thermal.sp``) shows why. Its DC gain from a DC sweep is 3.84, its
+gain at 100 MHz 3.12, and its step response rises 22 % from 1 ns to 100 ns, as it must: the
+device carrying more current heats and takes still more. The AC analysis gives 2.64 at 1 kHz
+instead, the same thermal feedback with the opposite sign. ``tests/test_thermal_ac.py`` keeps
+this, and fails on a simulator that gets it right.
+
+So the shelf was never there. Self-heating raises the amplifier's gain below 30 MHz by 1.6 to
+2.8 dB (DC sweeps with self-heating on and off, from the bias to stage 3, at the five
+corners), which lowers the real corner. The compensating pair doubled that boost and came out
+again. The small-signal benches (``la_ac``, ``la_stab``, ``la_noise``) now run the amplifier
+with ``selft=0``, which reads a corner no lower than the real one, and ``la_stab`` takes the
+offset loop's crossover where its AC gain is -3 dB, so the boost is counted in the margin.
+rxfe's own ``ac`` bench still runs its extracted cells with self-heating, so its
+``lf_peak_db`` and ``f_low_mhz`` carry the same error. Those rows are not changed here.
+
+Mute pair in saturation
+-----------------------
+
+``la_tran`` stopped at ff_hot with "timestep too small" just after the squelch rose, and the
+operating point with ``sq`` high failed at ff_cold and ff_hot. With ``sq`` high the mute node
+rose to vcc, while ``outp`` sat 0.47 V under vcc: the mute pair ran with 0.45 V forward on its
+base-collector junction. A fixed 50 uA sink now holds the mute node 0.35 V under vcc when
+muted, 0.3 V above stage 3's collectors and 0.1 V above ``outp``'s muted level, and both
+sinks hold it 1.07 V under vcc otherwise.
+
+Operating points of the whole receiver
+--------------------------------------
+
+With the new blocks, operating points failed at some corners and passed at others, and small
+changes to a deck moved the failures around. Three causes were found:
+
+- The extracted ptat gives NaN in the first Newton attempt on its own (six dummy HBTs with
+  every terminal on gnd, and the extraction drops the schematic's ``selft=0``), so every
+  operating point of a bench that holds rxfe depends on gmin stepping.
+- rxbias's first start-ups switched themselves off, which leaves Newton two states. Both
+  are now always-on trickles, so the cell has one DC solution.
+- A sweep of ``sq`` that was meant to reach the muted state by continuation needed gmin
+  stepping at every point and lost it at the fourth. The benches use separate operating
+  points again.
+
+``benches/rx_state.inc`` sets ptat's and rxbias's nodes to their intended state for every rx
+bench, and the small-signal benches run the amplifier without self-heating, as above.

@@ -1,222 +1,176 @@
 Limiting amplifier and its offset loop
 ======================================
 
-``la`` takes rxfe's outputs, about 26 mVpp at 20 uApp, up to a CML swing of about 600 mVpp
-for a clock and data recovery input. Its input is AC coupled, three direct-coupled npn gain
-stages follow, and a CML output stage drives 50 fF per side. Stage 1's collectors are the
-tap for the loss-of-signal detector. ``laol`` is the amplifier's own Gm-C offset loop. It
-senses the outputs and sets the DC behind the coupling capacitors, which both biases
-stage 1 and cancels the amplifier's offset. This is the first cut, simulated at tt from the
-schematic. Neither block is drawn yet, so both carry estimated wire loads.
+``la`` takes rxfe's outputs, about 26 mVpp at 20 uApp, up to a CML swing of about 500 mVpp
+for a clock and data recovery input. Its input is AC coupled into two emitter followers,
+three direct-coupled npn gain stages follow, and a CML output stage drives 50 fF per side.
+Stage 1's collectors are the tap for the loss-of-signal detector. ``laol`` is the
+amplifier's own Gm-C offset loop. It senses stage 3's collectors and sets the DC behind the
+coupling capacitors, which both biases the input and cancels the amplifier's offset.
+``rxbias`` makes the amplifier's currents. Every block is a schematic, simulated behind the
+extracted rxfe cells, with estimated wire loads.
 
 Signal path
 -----------
 
 rxfe's outputs sit near 1.05 V at tt and 0.90 V at ss_cold, too low for an npn pair and its
 tail, so each input passes a 1.6 pF MIM (top plate towards rxfe) and is biased behind it
-through 200 kohm of rhigh from ``biasp`` and ``biasn``. The stages are:
+through 200 kohm of rhigh from ``biasp`` and ``biasn``.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Pair
-     - Tail
+     - Devices
+     - Tail at 27 C
      - Load
      - Common-mode drop
+   * - input followers
+     - npn13G2 Nx=1 a side
+     - 200 uA PTAT each
+     - collectors on 1.28 kohm
+     - 0.51 V (0.40 cold, 0.61 hot)
    * - 1 (tap)
      - npn13G2 Nx=1 a side
-     - 1.2 mA
+     - 1.2 mA PTAT
      - 260 ohm
-     - 0.81 V
+     - 0.88 V, flat
    * - 2
      - two Nx=1 units a side
-     - 3.2 mA
-     - 130 ohm
-     - 0.58 V
+     - 2.6 mA PTAT
+     - 150 ohm
+     - 0.61 V, flat
    * - 3
-     - Nx=3 a side, 40 ohm and 400 fF between split emitters
-     - 2 x 1.15 mA
+     - Nx=3 a side, 64 ohm and 490 fF between split emitters
+     - 2 x 1.15 mA PTAT
      - 85 ohm
-     - 0.51 V
+     - 0.57 V, flat
    * - output
      - two Nx=1 units a side
-     - 3.2 mA, hv cascode
-     - 88 ohm
-     - 0.21 V
+     - 2.4 mA flat, hv cascode
+     - 113 ohm
+     - 0.19 V, flat
 
-Every tail is an sg13_lv nmos mirrored from ``vbt``. The drops are rppd resistors above
-the loads, so each stage's collectors sit 0.15 to 0.3 V above the previous stage's and
-every pair sees about Vbe + 0.2 V. The currents from ``vbt`` are nearly flat with
-temperature, and so are the drops. The output tail's drain passes 1.3 V at ff_hot and when
-muted, so an sg13_hv cascode, whose gate sits on stage 1's quiet common-mode node, takes it.
+The followers keep stage 1's input resistance off the coupling network. Stage 1 alone
+presents about 60 kohm a side, which with 1.6 pF holds the corner above 1.7 MHz whatever
+resistor sits behind the capacitor; a follower presents several Mohm.
 
-The kit's npn13G2 has 28.5 ohm of emitter resistance at Nx=1, which degenerates a small
-device as much as its own 1/gm at 1 mA. We therefore chose the number of units and their
-current stage by stage, with a search over a few thousand schematic variants at a fixed
-bias, for the most bandwidth at 32 dB and under 10 mA. The MIM in stage 3 adds a zero near
-the output pole and flattens the response.
+Every tail is an sg13_lv nmos. The output tail's drain passes 1.3 V at ff_hot and when muted,
+so an sg13_hv cascode, whose gate sits on stage 1's quiet common-mode node, takes it.
 
 ``sq`` (1.2 V logic) drives one sg13_lv nmos that pulls a 1.2 V divider node to ground. That
-node holds an hv nmos on, which keeps the mute node about 1 V under vcc. With ``sq`` high
-the mute node rises to near vcc, and two mute npns on ``outp`` and the output tail take the
-whole tail, so ``outp - outn`` sits at about -250 mV at tt whatever the input.
+node holds an hv nmos on, which keeps the mute node 1.07 V under vcc. With ``sq`` high only a
+fixed 50 uA flows in the mute node's resistor, so it sits 0.35 V under vcc, and two mute npns
+on ``outp`` and the output tail take the whole tail. ``outp - outn`` then sits at about
+-240 mV whatever the input, and the mute pair stays out of saturation.
+
+Gain
+----
+
+The gain of each stage is a ratio of like parts. ``rxbias`` makes I_P = VT ln(8) / R on
+rppd, and each gain stage's tail mirrors it, so an undegenerated stage has
+
+    gm x RL = (I_P / 2 VT) x RL = (ln 8 / 2) x RL / R,
+
+a ratio of rppd resistors with no temperature in it. What is left over is each HBT's own
+emitter and base resistance, which the kit gives an unlike spread (re from 0.73 to 1.27 of
+nominal between its bcs and wcs corners): it is 28 ohm at Nx=1 against 43 ohm of 1/gm at
+stage 1's current, so it moves a stage's gain by about 0.7 dB over the corners. Stage 3 adds
+64 ohm of rppd between its emitters, which holds its gain closer to RL / RE. The output stage
+runs on a flat current, so its swing I_F x RL is a ratio of rppd; its small-signal gain falls
+as 1/T, and it is the one stage whose gain is not set by a ratio.
+
+GAIN_TABLE
+
+The level drops carry a flat current. A pmos source on ``vpd`` feeds each gain stage's
+common-mode node with I_D = I_P - 0.72 I_F, so the drop resistor carries 0.72 I_F alone, and
+the drop is I_F x R of like resistors: flat with temperature and process. The loads' own drop
+is the stage's gain times VT, about 80 mV, and follows the tail.
 
 Levels
 ------
 
-We planned the common mode of every node before sizing, from these rules:
+The levels were planned from these rules and then checked in the runs below:
 
-- ``biasp`` and ``biasn`` at 0.62 vcc, and 0.12 V of base current across the 200 kohm.
-- Vbe of 0.88 V at 27 C and 0.95 V at -40 C (npn13G2 Nx=1 near 1 mA).
-- Collector drops below vcc of 0.97, 0.79 and 0.61 V for stages 1 to 3 and 0.36 V for the
-  output, flat with temperature.
-- Each emitter one Vbe below the previous stage's collectors.
+- ``laol`` holds stage 1's tail at 0.35 V, flat, from I_F on rppd.
+- The bias is then the tail plus two Vbe plus the followers' base current on 200 kohm: 2.2 V at
+  ss_cold and 2.375 V, the highest against its supply. The loop's output followers reach
+  within 0.16 V of vcc there.
+- Each stage's collectors sit 0.05 to 0.3 V above the previous stage's, so every HBT sees
+  Vbe plus at most 0.45 V.
+- The followers' collectors drop 0.40 V when cold, where the bias is near vcc, and 0.61 V when
+  hot, where 1 mApp swings their bases down and the supply may be 2.625 V.
 
-In the first cut the drops came out smaller than planned at ss_cold and a little larger at
-ff_cold, so the chain sits up to 0.15 V off the plan, while the steps between stages stay
-between 0.12 and 0.3 V. Both are in the table, in volts. The first-cut
-columns come from the schematic, ``signoff sim signoff/rxfe.toml la_ac --corner ss_cold``
-and ``--corner ff_cold`` on revision 91653e5.
+LEVEL_TABLE
+
+Low corner
+----------
+
+Three routes were weighed for a corner of at most 1 MHz, with their costs at ss_cold and
+ss_hot:
 
 .. list-table::
    :header-rows: 1
 
-   * - Node
-     - Plan, ss_cold
-     - First cut, ss_cold
-     - Plan, ff_cold
-     - First cut, ff_cold
-   * - ``biasp``, ``biasn``
-     - 1.47
-     - 1.48
-     - 1.63
-     - 1.61
-   * - stage 1 bases
-     - 1.35
-     - 1.31
-     - 1.51
-     - 1.56
-   * - ``e1``, stage 1 tail
-     - 0.40
-     - 0.40
-     - 0.56
-     - 0.66
-   * - ``tapp``, ``tapn``
-     - 1.41
-     - 1.55
-     - 1.66
-     - 1.60
-   * - ``e2``
-     - 0.46
-     - 0.63
-     - 0.71
-     - 0.69
-   * - ``s2p``, ``s2n``
-     - 1.59
-     - 1.69
-     - 1.84
-     - 1.85
-   * - ``e3p``, ``e3n``
-     - 0.64
-     - 0.80
-     - 0.89
-     - 0.96
-   * - ``s3p``, ``s3n``
-     - 1.77
-     - 1.82
-     - 2.02
-     - 1.97
-   * - ``e4``, output cascode
-     - 0.82
-     - 0.90
-     - 1.07
-     - 1.07
-   * - ``t4``, output tail
-     -
-     - 0.51
-     -
-     - 0.65
-   * - ``outp``, ``outn``
-     - 2.02
-     - 2.08
-     - 2.27
-     - 2.27
-   * - mute node
-     -
-     - 1.57
-     -
-     - 1.57
-   * - laol ``vref``
-     - 1.47
-     - 1.47
-     - 1.63
-     - 1.63
-   * - laol ``shiftp``, ``shiftn``
-     -
-     - 1.08
-     -
-     - 1.31
-   * - laol pair source
-     -
-     - 1.50
-     -
-     - 1.65
-   * - laol ``intp``, ``intn``
-     -
-     - 0.53
-     -
-     - 0.69
+   * - Route
+     - Input capacitance
+     - Tap pole, stage 1
+     - Levels at 2.375 V
+     - Power
+   * - 1.6 pF behind stage 1 at a quarter of its current, loads four times larger
+     - unchanged
+     - near 3 GHz, under the 12 GHz row
+     - unchanged
+     - saves 0.9 mA
+   * - about 4 pF behind stage 1 as it is
+     - about 17 fF more bottom plate, 50 fF against 35
+     - unchanged
+     - unchanged
+     - none
+   * - followers in front of stage 1, 1.6 pF and 200 kohm
+     - 23 fF, since stage 1's 15 fF leaves the input
+     - one more pole near 25 GHz
+     - bias within 0.16 V of vcc at ss_cold, a Vbe more
+     - 0.4 mA
 
-The least tail drain is 0.39 V at ss_cold (the output cascode's own drain to source), and
-every collector stays above its base. At ss_hot the stage 1 tail falls to 0.30 V, since the
-base current through the bias resistors grows as beta falls.
+The followers were chosen. Their corner is 1 / (2 pi 1.6 pF 200 kohm) = 0.5 MHz, and the loop
+closes it to a second-order high-pass a little below that.
+
+The first cut's 7 MHz corner was read from an AC analysis that gives the HBTs' self-heating
+the wrong sign (``doc/failures.rst``). Physically, self-heating raises the gain below 30 MHz by
+1.6 to 2.8 dB, which lowers the corner further. The AC benches therefore run the amplifier
+without self-heating, which reads a corner no lower than the real one.
 
 Offset loop
 -----------
 
-``laol`` follows the ocl. The amplifier's outputs sit near vcc - 0.33 V, too high for a pmos
-pair, so each passes a 100 kohm rhigh and an hv nmos follower that shifts it down by about
-0.95 V. An sg13_lv pmos pair of 2 x 10/4 um a side with its well on its source then drives
-nmos loads, and 10 pF of MIM across the two integrator nodes makes the integrator. Stage 1
-draws about 0.9 uA of base current through the bias resistors, which would load the
-integrator, so hv pmos followers drive ``biasp`` and ``biasn``. Common-mode feedback
-compares each of them with ``vref`` (0.62 vcc) in a pair of its own and sets the loads.
+``laol`` senses stage 3's collectors, ahead of the output stage that ``sq`` forces, so the loop
+stays closed while the output is muted and the tap keeps its offset. Each sense line passes a
+100 kohm rhigh, and 33 kohm across the two takes the loop gain down by seven. hv nmos
+followers shift the lines down by about 0.9 V into an sg13_lv pmos pair of 2 x 10/4 um a side
+with its well on its source, which drives nmos loads; 10 pF of MIM across the two integrator
+nodes makes the integrator. Long hv pmos followers drive ``biasp`` and ``biasn`` from the
+integrator, about 1.3 V above it.
 
-The polarity is negative as drawn: a rise of ``outp - outn`` lowers ``intp - intn`` and so
-``biasp - biasn``, and the amplifier is non-inverting from its bias to its outputs. Stage
-1's input resistance, about 58 kohm a side, loads the 200 kohm bias resistors, so the
-amplifier's DC gain seen from the bias is only about 6, and the coupling network adds a
-pole near 2.2 MHz. With 0.5 uA a side in the pair, the loop crosses at 385 kHz with 75 deg
-of margin.
+Common-mode feedback compares stage 1's tail with 0.35 V made by I_F on rppd, and sets the
+loads. A high tail turns the reference side up, which turns the loads up and pulls the bias
+down.
+
+The polarity is negative as drawn: a rise of ``senp - senn`` lowers ``intp - intn`` and so
+``biasp - biasn``. The loop's DC gain and crossover follow the amplifier's gain, so the
+integrator is sized at ff_cold, where that is highest. The amplifier adds 1.6 to 2.8 dB of
+electrothermal gain below 30 MHz that the AC analysis cannot show, so ``la_stab`` takes the
+crossover where the AC loop gain is -3 dB.
 
 Interface to the detector
 -------------------------
 
-The tap's figures against the contract that ``losdet`` was built to, at tt from
-``signoff sim signoff/rxfe.toml la_ac --corner tt`` on revision 91653e5:
+TAP_TABLE
 
-.. list-table::
-   :header-rows: 1
+Power
+-----
 
-   * - Figure
-     - Contract
-     - First cut
-   * - Gain from the amplifier's input to the tap, 100 MHz
-     - about 3.2
-     - 3.03
-   * - Tap common mode
-     - 1.5 +- 0.2 V
-     - 1.54 V
-   * - Output resistance per side, differential
-     - about 300 ohm
-     - 255 ohm
-   * - Assert level at th = 01, 8 uApp at rxfe's input
-     - +-17 mV
-     - +-16 mV
-
-For a common-mode load the tap also sees the 0.81 V drop's 678 ohm, which both sides share.
-The detector's thresholds scale with the tap gain, 8 uA x 1330 ohm x 3.03.
+POWER_TABLE
 
 Ports
 -----
@@ -237,113 +191,49 @@ Ports
      - ``tapp``, ``tapn``
      - stage 1's collectors, at most 10 fF each
    * -
+     - ``s3p``, ``s3n``
+     - stage 3's collectors, to ``laol``
+   * -
+     - ``e1``
+     - stage 1's tail, to ``laol``
+   * -
      - ``biasp``, ``biasn``
      - bias behind the coupling capacitors, from ``laol``
    * -
      - ``sq``
      - squelch, 1.2 V logic, high mutes
    * -
-     - ``vbt``, ``vcc``, ``gnd``
-     - ptat's tail bias, 2.5 V supply, ground
+     - ``vbp``, ``vbf``, ``vpd``
+     - ``rxbias``'s PTAT, flat and difference lines
+   * -
+     - ``vcc``, ``gnd``
+     - the rx blocks' 2.5 V supply (``vcc_rx``), ground
    * - ``laol``
-     - ``senp``, ``senn``
-     - the amplifier's ``outp`` and ``outn``
+     - ``senp``, ``senn``, ``tail``
+     - the amplifier's ``s3p``, ``s3n`` and ``e1``
    * -
      - ``biasp``, ``biasn``
      - to the amplifier's bias ports
    * -
-     - ``vbt``, ``vcc``, ``gnd``
+     - ``vbf``, ``vcc``, ``gnd``
+     - as above
+   * - ``rxbias``
+     - ``vbp``, ``vbf``
+     - gates of diode-connected sg13_lv nmos w=10u l=0.5u ng=2 carrying I_P and I_F, 100 uA
+       each at 27 C
+   * -
+     - ``vpd``
+     - gate of a diode-connected sg13_lv pmos w=8u l=1u ng=2 on vcc carrying I_D, 28 uA
+   * -
+     - ``vcc``, ``gnd``
      - as above
 
-First-cut figures
------------------
+Figures
+-------
 
-From the schematic with rxfe's drawn cells extracted, ``signoff sim signoff/rxfe.toml
-BENCH --corner tt`` for each bench on revision 91653e5 (``--samples 10`` for the offset):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - tt
-     - ss_hot
-   * - Gain at 100 MHz
-     - at least 30 dB
-     - 31.9 dB
-     - 25.4 dB
-   * - -3 dB bandwidth
-     - at least 12 GHz
-     - 14.6 GHz
-     - 13.6 GHz
-   * - Input capacitance per side at 1 GHz
-     - at most 35 fF
-     - 33.5 fF
-     - 33.1 fF
-   * - Least tail drain voltage
-     - at least 0.3 V
-     - 0.48 V
-     - 0.30 V
-   * - Input-referred noise to 7 GHz
-     - at most 0.6 mV
-     - 0.24 mV
-     -
-   * - Tap offset, mean +- 3 sigma of 10 samples
-     - within +-0.5 mV
-     - -14.5 to 15.0 mV
-     -
-   * - Low corner
-     - at most 1 MHz
-     - 7.0 MHz
-     - 6.7 MHz
-   * - Offset loop's phase margin
-     - at least 60 deg
-     - 75 deg
-     -
-   * - Largest HBT Vce, 1 mApp PRBS7, 2.625 V
-     - at most 1.5 V
-     - 1.47 V
-     -
-   * - Output with ``sq`` high, 1 mApp PRBS7
-     - at most -200 mV
-     - -247 mV
-     -
-   * - Power of ``la`` and ``laol``, from a transient
-     -
-     - 25.2 mW
-     -
-
-The output swing is 585 mVpp under 1 mApp, and the tails keep at least 0.41 V there (row
-``la_tails_overload``, at least 0.2 V).
-
-The droop row came after this table. ``la_droop`` steps the photodiode current from 10 to
-20 uA and reads the tap over seven bit times from 150 ps after the step, where stage 1 is
-still linear. ``signoff sim signoff/rxfe.toml la_droop --corner tt`` gives 0.074 % against
-0.5 %, on the revision that adds the bench. A longer run of the same deck by hand showed why
-the 7 MHz corner costs so little there: rxfe's own output still rises by 4 % over the first
-20 ns after a step and offsets the coupling's early droop, while over 20 ns the tap falls by
-14 %.
+FIGURES
 
 Open items
 ----------
 
-The low corner is 7 MHz against 1 MHz. Stage 1's input resistance, beta times about 70 ohm,
-shunts the 200 kohm bias resistors, so the coupling corner is near 2.2 MHz, and the HBTs'
-self-heating takes about 2 dB off the gain below 30 MHz. With ``selft=0`` on the amplifier's
-HBTs the step is gone and the ``la_ac`` corner falls to 1.5 MHz, a little under the coupling
-corner, since the loop's response rises just above its crossover. A 1 MHz corner needs
-either a higher input resistance at stage 1 or several times the coupling capacitance, which
-the 35 fF input budget does not allow with the MIM's bottom plate at 15 fF.
-
-The tap offset is 4.9 mV sigma against 0.17 mV. The loop nulls the outputs, so the tap keeps
-the offset of stage 2 and what follows it, divided by the gains in between. The kit gives
-each HBT instance 10 % of emitter area mismatch whatever its size, 2.6 mV of Vbe sigma a
-unit, so no practical number of units in stage 2 reaches the target. A loop that senses the
-tap would leave the outputs with stage 2's offset times 13, which the jitter budget cannot
-take. The plan's two figures need a second correction point, for example a small loop from
-the tap into stage 2's loads.
-
-At ss_hot the gain is 25.4 dB against the plan's 26 dB for every corner, and the stage 1
-tail sits at 0.30 V. With the supply raised to 2.625 V at ss_hot, an HBT reaches 1.61 V
-under 1 mApp, so the levels need another look with the corners. The amplifier and its loop
-take 25.2 mW of the 30 mW that the plan gives to them and the detector together.
+OPEN_ITEMS

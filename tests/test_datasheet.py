@@ -115,22 +115,29 @@ def test_netlist_names_rx_blocks_on_their_schematic():
     assert datasheet.netlist_kind(deck, extracted) == "extracted core, ocl, ptat; la, laol schematic"
 
 
+def test_netlist_reads_an_instance_with_parameters():
+    extracted = "* core, extracted by Magic\n"
+    deck = DECK + "xrxbias vbp vbf vpd vcc_rx gnd rxbias\nxla outp outn dp dn tp tn sp sn t bp bn sq vbp vbf vpd vcc_rx gnd la selft=0\n"
+    assert datasheet.netlist_kind(deck, extracted) == "extracted core; ocl, ptat, rxbias, la schematic"
+
+
 def rx_lines(skip=None):
     lines = []
     for _, ours, theirs in datasheet.RX_PAIRS:
         for name in (ours, theirs):
             if name and name != skip:
                 row = {"name": name, "about": name, "max": 12, "unit": "ps"}
-                lines.append({"row": row, "cells": ["1.5", "", "", "", ""], "worst": "2.5",
+                lines.append({"row": row, "cells": ["1.5", "", "", "", ""], "worst": "2.5" if name == ours else "3.5",
                               "netlist": "extracted core; la schematic" if name == theirs else "extracted core"})
     return lines
 
 
 def test_rx_table_puts_rxfe_beside_the_chain():
     table, netlists = datasheet.rx_table(rx_lines())
-    assert table[2] == "| Bit errors, PRBS7 at 20 uApp | `function` | at most 12 | 1.5 | 2.5 | `chain_errors` | at most 12 | 1.5 | ps |"
+    assert table[2] == ("| Bit errors, PRBS7 at 20 uApp | `function` | at most 12 | 1.5 | 2.5 | `chain_errors` | at most 12 "
+                        "| 1.5 | 3.5 | ps |")
     assert table[3].startswith("| Bit errors, PRBS7 at 1 mApp |  |  |  |  | `chain_overload_errors` |")
-    assert all(line.count("|") == 10 for line in table)
+    assert all(line.count("|") == 11 for line in table)
     assert netlists == ["extracted core; la schematic"]
 
 
