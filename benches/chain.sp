@@ -8,6 +8,11 @@ rx chain: 10 Gb/s PRBS7 at 20 uApp about 10 uA through rxfe and the limiting amp
 .include cells/losdet.sp
 .include benches/rx_state.inc
 
+* Each operating point of the whole receiver leans on gmin stepping, which is lost at some
+* corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
+* from every node keeps it at all of them.
+.options rshunt=1e9
+
 * supplies
 vcc vcc 0 {vdd}
 vccrx vcc_rx 0 {vdd}

@@ -9,7 +9,7 @@ rxfe la_droop: droop at the limiting amplifier's tap over seven equal bits, rxfe
 * Each operating point of the whole receiver leans on gmin stepping, which is lost at some
 * corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
 * from every node keeps it at all of them.
-.options rshunt=1e11
+.options rshunt=1e9
 
 * supplies
 vcc vcc 0 {vdd}

@@ -9,7 +9,7 @@ rxfe la_stab: the limiting amplifier's offset loop, opened at the bias wires
 * Each operating point of the whole receiver leans on gmin stepping, which is lost at some
 * corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
 * from every node keeps it at all of them.
-.options rshunt=1e11
+.options rshunt=3e10
 
 * supplies
 vcc vcc 0 {vdd}

@@ -54,7 +54,7 @@ xq1n tapp g1n e1 gnd npn13G2 Nx=1 selft={selft}
 xmt1 e1 vbp gnd gnd sg13_lv_nmos w=120u l=0.5u ng=24 ad=20.4p as=21.2p pd=13.6u ps=20u $ 1.2 mA
 
 * stage 2
-xrd2 vcc top2 gnd rppd w=13u l=13.66u $ 278 ohm
+xrd2 vcc top2 gnd rppd w=13u l=16.8u $ 340 ohm, 0.73 V, which keeps stage 2 under 1.5 V under 1 mApp at 2.625 V
 xmd2 top2 vpd vcc vcc sg13_lv_pmos w=208u l=1u ng=52 ad=35.4p as=36.1p pd=226u ps=234u
 xrl2p top2 s2p gnd rppd w=6u l=3.2u $ 150 ohm
 xrl2n top2 s2n gnd rppd w=6u l=3.2u
@@ -90,7 +90,7 @@ xq4nb outp s3n e4 gnd npn13G2 Nx=1 selft={selft}
 
 * The output tail's drain passes 1.3 V at ff_hot and when muted, so an hv cascode takes
 * it. Its gate sits on top1, a quiet common-mode node 0.88 V under vcc.
-xmt4c e4 top1 t4 gnd sg13_hv_nmos w=112.5u l=0.5u ng=23 ad=19.1p as=20.4p pd=7.8u ps=15.7u
+xmt4c e4 top1 t4 gnd sg13_hv_nmos w=225u l=0.5u ng=46 ad=38.2p as=39.5p pd=15.6u ps=23.4u $ wide for a small Vgs at ss_hot
 xmt4 t4 vbf gnd gnd sg13_lv_nmos w=240u l=0.5u ng=48 ad=40.8p as=42.5p pd=16.3u ps=24.9u $ 2.4 mA
 
 * squelch

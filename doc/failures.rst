@@ -434,3 +434,31 @@ changes to a deck moved the failures around. Three causes were found:
 
 ``benches/rx_state.inc`` sets ptat's and rxbias's nodes to their intended state for every rx
 bench, and the small-signal benches run the amplifier without self-heating, as above.
+
+Tap offset: three attempts
+--------------------------
+
+The row ``la_tap_offset`` asks for at most +-0.5 mV at the tap at 3 sigma, a sigma of
+0.17 mV. The kit draws each npn13G2 unit's emitter area with 10 % spread whatever its size,
+about 2.6 mV of Vbe sigma a unit, and every attempt below runs 10 seeded samples of ``la_ac``
+at tt.
+
+1. The first cut's loop sensed ``dout``, so the tap kept the offset of stage 2 and of what
+   follows it, divided by the gains in between: -14.5 to 15.0 mV at 3 sigma (sigma 4.9 mV,
+   revision eaa739e).
+2. The present loop senses stage 3's collectors, which the squelch needs (R27). The tap keeps
+   stage 2's offset and the loop's own, which the 1/7 divider in front of the loop multiplies
+   by seven and stages 2 and 3 divide by about 4.5: sigma 7.2 mV (-12.9 to 10.8 mV over the
+   samples; scratch run of ``la_ac`` with ``--samples 10`` on the revision before the thermal
+   lag pair). The whole run's figure is in ``signoff/pending``.
+3. A loop that senses the tap itself, without the divider, since the tap's gain is a fifth of
+   stage 3's: the tap keeps the loop's own input offset, its hv followers and pmos pair, sigma
+   1.84 mV (-3.4 to 3.1 mV), and ``dout`` carries stages 2 and 3's offsets multiplied, sigma
+   77 mV, which would cost the chain's jitter budget several times over (scratch run on the
+   present revision with the loop's inputs on ``tapp`` and ``tapn``).
+
+Reaching 0.17 mV needs a second correction point (a loop from stage 3 into stage 2's loads
+beside one that senses the tap) and an input stage for that loop of several times the ocl's
+192 um2 pair with no hv followers in front of it. Neither fits this revision, so the row
+stays printed and unmet with these three records. The detector has its own offset servo
+for the tap, which corrects about 24 mV.

@@ -352,38 +352,47 @@ transients is an estimate from `.noise`.
 ## rx: limiting amplifier and loss of signal
 
 rx is the receiver that a link chip uses: rxfe, then a limiting amplifier that lifts its
-26 mVpp at 20 uApp to a CML swing of about 560 mVpp at `dout_p` and `dout_n` (50 fF each),
+26 mVpp at 20 uApp to a CML swing of about 500 mVpp at `dout_p` and `dout_n` (50 fF each),
 and a loss-of-signal (LOS) output that tells the link when the light is gone. The analog
 blocks run from the 2.5 V `vcc`. The detector's comparator ends on the link chip's 1.2 V
-`vdd`, and so does the logic, `rtl/los_ctrl.sv` on a 156.25 MHz clock. This is a first cut
-at tt: `la`, `laol` and `losdet` are simulated from their schematics behind the extracted
-rxfe cells, and are not drawn yet. The macro and its LEF hold rxfe alone.
+`vdd`, and so does the logic, `rtl/los_ctrl.sv` on a 156.25 MHz clock. `rxbias`, `la`, `laol`
+and `losdet` are simulated from their schematics behind the extracted rxfe cells, and are not
+drawn yet. The macro and its LEF hold rxfe alone. The amplifier, its loop and the chain hold
+their rows at the five corners; the detector and LOS hold theirs at tt.
 
 ```
- in --> rxfe --outp/outn--> la: 1.6 pF + 200 kohm -> stage 1 -> stages 2, 3 -> CML out --> dout_p, dout_n
-                              ^ biasp, biasn          | tapp, tapn            ^ sq (mute)      (50 fF each)
-                              |                       v                       |
-                   laol: Gm-C, 10 pF <--- dout      losdet: two npn stages, offset servo,
-                                                    rectifiers against dummies, 10 ns RC,
-                                                    threshold (th0, th1) with hysteresis
-                                                      | det (1.2 V)           |
-                                                      v                       |
-                             clk, rst_n, tsel, sq_en --> los_ctrl (d_cosim) --+--> los
+ in --> rxfe --outp/outn--> la: 1.6 pF + 200 kohm -> followers -> stage 1 -> stages 2, 3 -> CML out --> dout_p, dout_n
+                              ^ biasp, biasn                      | tapp, tapn   | s3p, s3n  ^ sq (mute)   (50 fF each)
+                              |                                   v              |           |
+                   laol: Gm-C, 10 pF <-- stage 3's collectors ----+--------------+           |
+                                                    losdet: two npn stages, offset servo,    |
+                                                    rectifiers against dummies, 10 ns RC,    |
+                                                    threshold (th0, th1) with hysteresis     |
+                                                      | det (1.2 V)                          |
+                                                      v                                      |
+                             clk, rst_n, tsel, sq_en --> los_ctrl (d_cosim) -----------------+--> los
+   rxbias: PTAT, flat and difference currents on rppd (vbp, vbf, vpd) for la and laol
 ```
 
-`la` is AC coupled onto a bias that its own offset loop `laol` sets behind the coupling
-capacitors, since rxfe's outputs sit too low for an npn pair and its tail. Its three gain
-stages are direct coupled, each stage's collectors 0.15 to 0.3 V above the last, and stage 1's
-collectors are the tap for the detector (`doc/la.rst`). `losdet` rectifies the tap after two
-stages of its own, compares the average with a threshold that `th1 th0` sets (00 to 11, 3 dB
-apart, 8.3 uApp at 01 at tt) and gives `det` (`doc/losdet.rst`). `los_ctrl` turns `det` into
-`los` after a count that `tsel` sets, and with `sq_en` its `sq` mutes the amplifier while `los`
-is high, which holds `dout_p - dout_n` at -0.25 to -0.27 V at tt.
+`la` is AC coupled into two emitter followers, whose bias behind the coupling capacitors its
+own offset loop `laol` sets, since rxfe's outputs sit too low for an npn pair and its tail and
+stage 1 alone would load the coupling network. Its gain stages run on PTAT tails made on the
+loads' own resistor type, so each stage's gain is a ratio of like resistors, while the level
+drops and the output swing run on flat currents (`doc/la.rst`). `laol` senses stage 3's
+collectors, ahead of the mute, so the loop stays closed while the output is muted. Stage 1's
+collectors are the tap for the detector. `losdet` rectifies the tap after two stages of its own,
+compares the average with a threshold that `th1 th0` sets (00 to 11, 3 dB apart, 8.3 uApp at
+01 at tt) and gives `det` (`doc/losdet.rst`). `los_ctrl` turns `det` into `los` after a count
+that `tsel` sets, and with `sq_en` its `sq` mutes the amplifier while `los` is high.
+
+ngspice's AC analysis gives the HBTs' self-heating the opposite sign to its own DC and
+transient solutions (`tests/test_thermal_ac.py`), so the amplifier's small-signal benches run
+it without self-heating; the transient benches keep it (`doc/failures.rst`).
 
 | Port | Supply | Use |
 |---|---|---|
 | `in` | | photodiode current into rxfe |
-| `dout_p`, `dout_n` | 2.5 V | CML output, about 560 mVpp differential at 20 uApp |
+| `dout_p`, `dout_n` | 2.5 V | CML output, about 500 to 600 mVpp differential from 20 uApp to 1 mApp |
 | `los` | 1.2 V | loss of signal, high while no light is seen |
 | `clk`, `rst_n` | 1.2 V | 156.25 MHz clock, asynchronous reset (active low, sets `los`) |
 | `sq_en` | 1.2 V | mutes `dout` while `los` is high |
@@ -418,30 +427,22 @@ From `signoff run signoff/rxfe.toml` on the sources of revision 6177c74, verdict
 
 <!-- end of rx table -->
 
-Every transistor run of the new blocks ends within 10 minutes at tt. The times below are
-wall times of each run in that whole run (from its deck to the last line of its log), at
-most eight runs at a time on an 8-core machine. The runs at ss_hot, which the plan bounds,
-come with the corners.
+CI's budget is 25 minutes on this 8-core machine, about 10,500 run-seconds, with no transistor
+run over 5 minutes at ss_hot with eight at a time. The table gives each bench's runs in the
+clean-clone CI run of BUDGETREV, their run-seconds (from each run's command line to the last
+write of its log, `python3 -m records.bench_times build/signoff/rxfe/spec`) and the longest
+run at ss_hot, or at tt for a bench that runs there alone. The savings were: each PRBS7
+transient judges one whole period after a short history of the pattern (64 bits at 1 mApp,
+16 at 20 uApp) instead of two of three periods, saves only the vectors its figures use and
+runs no separate operating point; the dark case runs 50 ns of noise instead of 130 ns; no row
+lost a corner or a sample.
 
-| Bench | Runs at tt | Longest | What one run simulates |
-|---|---|---|---|
-| `chain` | 11 (10 mismatch samples) | 363 s | 38.6 ns of PRBS7 at 20 uApp through rx |
-| `chain_overload` | 2 (2.5 and 2.625 V) | 357 s | the same at 1 mApp |
-| `los` | 1 | 329 s | 180 ns: the drop to 7 uApp, the logic in d_cosim, the squelch |
-| `losdet_dark` | 30 mismatch samples | 51 s | DC sweeps, ramps of either sign, 50 ns of noise |
-| `losdet` | 1 | 284 s | ramps at four codes, one PRBS7 period, a dark transient |
-| `la_tran` | 2 (2.5 and 2.625 V) | 64 s | 14 ns of PRBS7 at 1 mApp, then the squelch |
-| `la_ac`, `la_stab`, `la_noise`, `la_droop`, `losdet_noise`, `losdet_settle` | 16 | 24 s | small-signal and noise runs, a 2 ns step, a 1.22 us transient of DC steps |
+BUDGETTABLE
 
-The time of `losdet_dark` comes from a run of that bench alone, three runs at a time, after its
-noise run was cut from 130 to 50 ns. The longer run took 124 s in the same way.
-
-The rows of the new blocks (la_*, laol_margin, los_*, chain_*, rx_power, squelch*) are in
-the results table above, at tt only, each with the reason that its corners come with the
-drawn blocks. What is not met or not built yet stands in `signoff/pending` with its figure:
-the amplifier's low corner and tap offset, the detector's dark margin on mismatch samples,
-the new blocks at the other corners, their layout, the model's amplifier and detector, and
-the logic's OpenROAD flow.
+What is not met or not built yet stands in `signoff/pending` with its figure: the amplifier's
+tap offset, the detector's dark margin on mismatch samples, the detector and LOS at the
+corners other than tt, the new blocks' layout, the model's amplifier and detector, and the
+logic's OpenROAD flow.
 
 ## Loss-of-signal logic
 
