@@ -9,7 +9,7 @@ rxfe la_ac: limiting amplifier and its offset loop behind rxfe, gain, bandwidth,
 * Each operating point of the whole receiver leans on gmin stepping, which is lost at some
 * corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
 * from every node keeps it at all of them.
-.options rshunt=3e9
+.options rshunt=1e9
 
 * supplies: the new blocks on their own source
 vcc vcc 0 {vdd}

@@ -10,7 +10,7 @@ rxfe la_tran: limiting amplifier under 1 mApp PRBS7, HBT Vce, tails, power and s
 * and operating points of the whole receiver lean on gmin stepping (doc/failures.rst,
 * "Operating points of the whole receiver"). The overload bench's steps and a stronger shunt
 * from every node keep both at every corner.
-.options rshunt=1e9
+.options rshunt=1e10
 
 * supplies: the amplifier, its loop and their bias have their own source, read apart
 vcc vcc 0 {vdd}

@@ -12,7 +12,7 @@ rx los: loss of signal through the detector and the logic in d_cosim, then the s
 * Each operating point of the whole receiver leans on gmin stepping, which is lost at some
 * corners (doc/failures.rst, "Operating points of the whole receiver"). A stronger shunt
 * from every node keeps it at all of them.
-.options rshunt=1e11
+.options rshunt=1e9
 
 * The light is PRBS7 at 16 uApp, then from 70 ns at 7 uApp, just under the 8 uApp that code 01
 * asserts at. The logic counts 4 cycles (tsel = 00) with the squelch enabled.

@@ -67,16 +67,16 @@ xmt2 e2 vbp gnd gnd sg13_lv_nmos w=260u l=0.5u ng=52 ad=44.2p as=45.9p pd=17.7u 
 * stage 3, collectors are the loop's sense point
 * The MIM across the emitter resistor puts a zero near the output stage's pole, which
 * flattens the chain's response.
-xrd3 vcc top3 gnd rppd w=9u l=10u $ 297 ohm
-xmd3 top3 vpd vcc vcc sg13_lv_pmos w=184u l=1u ng=46 ad=31.3p as=32p pd=200u ps=208u
+xrd3 vcc top3 gnd rppd w=9u l=10.95u $ 325 ohm
+xmd3 top3 vpd vcc vcc sg13_lv_pmos w=168u l=1u ng=42 ad=28.6p as=29.2p pd=183u ps=190u
 xrl3p top3 s3p gnd rppd w=6u l=1.69u $ 85 ohm
 xrl3n top3 s3n gnd rppd w=6u l=1.69u
 xq3p s3n s2p e3p gnd npn13G2 Nx=3 selft={selft}
 xq3n s3p s2n e3n gnd npn13G2 Nx=3 selft={selft}
 xrdeg3 e3p e3n gnd rppd w=10u l=2.2u $ 64 ohm
 xcdeg3 e3p e3n cap_cmim w=18u l=18u $ 490 fF
-xmt3p e3p vbp gnd gnd sg13_lv_nmos w=115u l=0.5u ng=23 ad=19.6p as=20.3p pd=13.1u ps=19.6u $ 1.15 mA
-xmt3n e3n vbp gnd gnd sg13_lv_nmos w=115u l=0.5u ng=23 ad=19.6p as=20.3p pd=13.1u ps=19.6u
+xmt3p e3p vbp gnd gnd sg13_lv_nmos w=105u l=0.5u ng=21 ad=17.9p as=18.6p pd=12u ps=18u $ 1.05 mA
+xmt3n e3n vbp gnd gnd sg13_lv_nmos w=105u l=0.5u ng=21 ad=17.9p as=18.6p pd=12u ps=18u
 
 * output stage
 * 2.4 mA into 113 ohm gives 0.27 V a side when switched.

@@ -1,7 +1,7 @@
 """Run seconds of each bench of a whole signoff run, read from its run folders.
 
-A run starts when signoff writes its command line (run.log.cmd) and ends with the last write
-of its log. The table gives each bench's runs, its longest run at ss_hot (the corner the CPU
+A run starts when signoff writes its command line (run.log.cmd, or command.log.cmd for a
+command bench) and ends with the last write of its log. The table gives each bench's runs, its longest run at ss_hot (the corner the CPU
 budget is set at) or, for a bench not run there, at any corner, and its run-seconds.
 """
 
@@ -19,10 +19,12 @@ class TimesError(Exception):
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    log = folder / "run.log"
-    if not start.is_file() or not log.is_file():
-        raise TimesError(f"{folder}: no run.log.cmd or run.log")
+    for name in ("run.log", "command.log"):
+        start, log = folder / f"{name}.cmd", folder / name
+        if start.is_file() and log.is_file():
+            break
+    else:
+        raise TimesError(f"{folder}: no run.log.cmd or run.log, nor command.log.cmd or command.log")
     seconds = log.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
         raise TimesError(f"{folder}: the log is older than the run's command line")

@@ -5,13 +5,13 @@ import pytest
 from records.bench_times import TimesError, bench_times, longest, main, table
 
 
-def make_run(spec, bench, folder, seconds, start=1_000_000.0):
+def make_run(spec, bench, folder, seconds, start=1_000_000.0, log="run.log"):
     path = spec / bench / folder
     path.mkdir(parents=True)
-    (path / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    (path / "run.log").write_text("done\n")
-    os.utime(path / "run.log.cmd", (start, start))
-    os.utime(path / "run.log", (start + seconds, start + seconds))
+    (path / f"{log}.cmd").write_text("ngspice -b run.sp\n")
+    (path / log).write_text("done\n")
+    os.utime(path / f"{log}.cmd", (start, start))
+    os.utime(path / log, (start + seconds, start + seconds))
 
 
 def test_seconds_come_from_the_command_line_to_the_last_log_write(tmp_path):
@@ -29,6 +29,11 @@ def test_the_longest_is_taken_at_ss_hot_in_either_order(tmp_path):
 def test_a_bench_without_ss_hot_gives_its_longest_run_anywhere():
     assert longest([("tt", 12.0), ("ff_cold", 20.0)]) == (20.0, "ff_cold")
     assert longest([("ff_cold", 20.0), ("tt", 12.0)]) == (20.0, "ff_cold")
+
+
+def test_a_command_bench_is_timed_by_its_command_log(tmp_path):
+    make_run(tmp_path, "model", "tt", 33.0, log="command.log")
+    assert bench_times(tmp_path)["model"] == [("tt", 33.0)]
 
 
 def test_samples_and_supplies_count_as_runs_of_their_corner(tmp_path):
