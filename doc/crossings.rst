@@ -86,3 +86,19 @@ What was not run
 The ``noise``, ``prbs``, ``overload`` and ``power`` benches did not run at the crossings.
 They are not the shortest bench of any block, and their rows hold at the typical corner or
 at the five corners of the specification's configuration.
+
+The limiting amplifier at the crossings
+---------------------------------------
+
+``records/crossings.toml`` also runs ``la_ac`` and ``la_stab`` with the amplifier's rows
+(gain, bandwidth, input capacitance, tails, low corner, the muted tap and the loop's margin).
+``signoff run records/crossings.toml`` on the netlists of revision 307d0c9 found two things,
+and ``records/crossings_table.py`` could not print the table above for this run, because it
+refuses rows without a value:
+
+- ``la_ac``'s operating point did not converge at ff_hot_low and ff_wcs_hot, so its rows have
+  no value there (doc/failures.rst, "Operating points of the whole receiver").
+- ``laol_margin`` reads 59.5 deg at ff_wcs_cold against 60 (63.5 deg at ff_cold), from 59.5 to
+  86.2 deg over the six crossings.
+
+Both stand in ``signoff/pending`` as ``rx_crossings``.

@@ -244,7 +244,7 @@ now.
      - serious
      - ``laol`` senses stage 3's collectors, which ``sq`` does not force.
      - ``la_ac`` takes the operating point again with ``sq`` at the logic level and prints
-       the tap (row ``la_tap_muted``, at most 10 mV, every corner). RUN_R27
+       the tap (row ``la_tap_muted``, at most 10 mV, every corner). Clean-clone CI run of revision 307d0c9: met at the five corners.
    * - R28
      - PTAT tails on the loads' resistor make every level drop PTAT, and a flat bias
        reference cannot suit both ss_hot and ss_cold; a PTAT output tail moves the squelch.
@@ -253,7 +253,7 @@ now.
        output stage, the followers' collectors and the mute, and I_P - 0.72 I_F, which pmos
        sources feed into each gain stage's common-mode node so that its drop resistor carries
        0.72 I_F. ``laol`` holds stage 1's tail at 0.35 V instead of the bias at 0.62 vcc.
-     - ``doc/la.rst`` tables each stage's gain and every node's level from RUN_R28.
+     - ``doc/la.rst`` tables each stage's gain and every node's level from ``signoff sim`` on revision 307d0c9 at ss_cold and ss_hot at 2.375 V, ss_hot and ff_cold at 2.625 V, and the CI run of 307d0c9 (rows ``la_gain``, ``la_gain_corners``, ``la_tails``, ``la_vce``).
    * - R29
      - The low corner has no free route: stage 1's 60 kohm input holds the coupling corner
        above 1.7 MHz, and larger capacitors or resistors load the input past 35 fF.
@@ -263,7 +263,7 @@ now.
        that gives self-heating the wrong sign (``doc/failures.rst``): self-heating raises the
        gain below 30 MHz, so the AC benches run the amplifier without it.
      - ``la_ac`` at the five corners (row ``la_low_corner``, with ``la_cin`` and ``la_bw`` from
-       the same netlist); ``tests/test_thermal_ac.py``. RUN_R29
+       the same netlist); ``tests/test_thermal_ac.py``. Clean-clone CI run of revision 307d0c9: the low corner is met at the five corners.
    * - R31
      - At five corners the new blocks' runs alone would pass CI's budget before any dark
        sample.
@@ -271,11 +271,11 @@ now.
      - Each PRBS transient judges one whole period after a short history of the pattern,
        saves only the vectors its figures use and runs no separate operating point; the dark
        case runs 50 ns of noise; the README's bench table gives each bench's run-seconds.
-     - RUN_R31
+     - Clean-clone CI run of revision 307d0c9: 923 s, 5,960 run-seconds, the longest run at ss_hot 101 s (README, rx section).
    * - R32
      - One milliwatt of power headroom: a bias cell, a follower or a replica could pass the
        30 mW row, and a part on ``vcc`` is read by no row.
      - moderate
      - ``rxbias``, the followers and every other new part sit on ``vcc_rx``; the power table in
        ``doc/la.rst``.
-     - ``chain`` at tt (row ``rx_power``). RUN_R32
+     - ``chain`` at tt (row ``rx_power``). 29.53 mW in the clean-clone CI run of revision 307d0c9.

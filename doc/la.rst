@@ -80,7 +80,68 @@ stage 1's current, so it moves a stage's gain by about 0.7 dB over the corners. 
 runs on a flat current, so its swing I_F x RL is a ratio of rppd; its small-signal gain falls
 as 1/T, and it is the one stage whose gain is not set by a ratio.
 
-GAIN_TABLE
+Each stage's gain at 100 MHz, from ``la_ac`` with per-stage prints added (scratch run of the
+netlists of revision a233710, ``--corner`` at all five, schematic amplifier behind the
+extracted rxfe cells, self-heating off as in ``la_ac``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Set by
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - followers
+     - unity, less r_e over the base load
+     - 0.968
+     - 0.971
+     - 0.965
+     - 0.968
+     - 0.964
+   * - 1 (to the tap)
+     - (ln 8 / 2) x 260 ohm / R, less re
+     - 3.16
+     - 2.87
+     - 2.93
+     - 3.45
+     - 3.44
+   * - 2
+     - (ln 8 / 2) x 150 ohm / R, less re / 2
+     - 3.98
+     - 3.57
+     - 3.67
+     - 4.43
+     - 4.40
+   * - 3
+     - 85 ohm over 32 ohm of rppd and re / 3
+     - 1.33
+     - 1.29
+     - 1.27
+     - 1.42
+     - 1.37
+   * - output
+     - I_F x 113 ohm / 2 VT, small signal
+     - 2.80
+     - 2.84
+     - 2.31
+     - 3.58
+     - 2.77
+   * - whole amplifier (dB)
+     -
+     - 33.2
+     - 31.2
+     - 29.7
+     - 37.5
+     - 34.9
+
+Stages 1 and 2 move by about +-1.5 dB, most of it the kit's HBT corners on re (ss runs wcs,
+ff bcs), and stage 3 by +-0.5 dB. The output stage moves most, as 1/T. The whole amplifier
+spans 29.7 to 37.5 dB, against 25.4 to 40.2 dB for the first cut: the rows (at least 30 dB at
+tt, at least 26 dB everywhere) are met, and the 30 to 36 dB target is missed at ss_hot and
+ff_cold by 0.3 and 1.5 dB.
 
 The level drops carry a flat current. A pmos source on ``vpd`` feeds each gain stage's
 common-mode node with I_D = I_P - 0.72 I_F, so the drop resistor carries 0.72 I_F alone, and
@@ -101,7 +162,133 @@ The levels were planned from these rules and then checked in the runs below:
 - The followers' collectors drop 0.40 V when cold, where the bias is near vcc, and 0.61 V when
   hot, where 1 mApp swings their bases down and the supply may be 2.625 V.
 
-LEVEL_TABLE
+Levels in volts at the four conditions of the review, from ``signoff sim signoff/rxfe.toml
+la_ac la_tran --corner ss_cold,ss_hot`` and the same at ``--corner ss_hot,ff_cold --at
+vdd=2.625`` on the netlists of revision 307d0c9 (schematic amplifier behind the extracted
+rxfe cells). The 1 mApp rows come from ``la_tran``, the muted one from ``la_ac``'s operating
+point with ``sq`` high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - ss_cold, 2.375 V
+     - ss_hot, 2.375 V
+     - ss_hot, 2.625 V
+     - ff_cold, 2.625 V
+   * - ``biasp``, ``biasn``
+     - 2.20
+     - 2.17
+     - 2.20
+     - 2.18
+   * - followers' collectors
+     - 1.80
+     - 1.55
+     - 1.79
+     - 2.02
+   * - stage 1 bases
+     - 1.24
+     - 1.18
+     - 1.20
+     - 1.29
+   * - stage 1 tail
+     - 0.339
+     - 0.354
+     - 0.374
+     - 0.395
+   * - ``top1``
+     - 1.45
+     - 1.44
+     - 1.67
+     - 1.62
+   * - tap
+     - 1.33
+     - 1.26
+     - 1.49
+     - 1.50
+   * - stage 2 tail
+     - 0.425
+     - 0.429
+     - 0.654
+     - 0.595
+   * - ``top2``
+     - 1.74
+     - 1.73
+     - 1.90
+     - 1.90
+   * - stage 2 collectors
+     - 1.59
+     - 1.50
+     - 1.65
+     - 1.73
+   * - stage 3 emitters
+     - 0.699
+     - 0.700
+     - 0.841
+     - 0.846
+   * - ``top3``
+     - 1.81
+     - 1.80
+     - 2.02
+     - 2.01
+   * - stage 3 collectors
+     - 1.74
+     - 1.69
+     - 1.90
+     - 1.92
+   * - output emitters
+     - 0.821
+     - 0.872
+     - 1.08
+     - 1.02
+   * - output tail
+     - 0.387
+     - 0.381
+     - 0.564
+     - 0.614
+   * - ``top4``
+     - 2.19
+     - 2.19
+     - 2.42
+     - 2.41
+   * - ``dout``
+     - 2.06
+     - 2.05
+     - 2.28
+     - 2.25
+   * - mute node
+     - 1.44
+     - 1.41
+     - 1.59
+     - 1.54
+   * - largest HBT Vce, working
+     - 1.24
+     - 1.18
+     - 1.20
+     - 1.24
+   * - least tail, working
+     - 0.339
+     - 0.354
+     - 0.374
+     - 0.395
+   * - largest HBT Vce, 1 mApp
+     - 1.42
+     - 1.41
+     - 1.40
+     - 1.43
+   * - least tail, 1 mApp
+     - 0.235
+     - 0.178
+     - 0.324
+     - 0.378
+   * - ``dout_p - dout_n`` muted (mV)
+     - -263
+     - -265
+     - -286
+     - -307
+
+Every HBT stays at or under 1.43 V and every tail at or above 0.34 V working. Under 1 mApp
+at ss_hot the mute's fixed sink falls to 0.18 V, under the 0.2 V row (open items).
 
 Low corner
 ----------
@@ -165,12 +352,55 @@ crossover where the AC loop gain is -3 dB.
 Interface to the detector
 -------------------------
 
-TAP_TABLE
+The tap's figures at tt from the clean-clone CI run of revision 307d0c9 (``la_ac``): gain from
+the amplifier's input to the tap 3.06 at 100 MHz, common mode 1.37 V, output resistance
+256 ohm a side. The detector was built to about 3.2, 1.5 +- 0.2 V and about 300 ohm; at ss_hot
+the tap's common mode is 1.26 V, under that range, which the detector's corners must take up.
 
 Power
 -----
 
-POWER_TABLE
+Every new part sits on ``vcc_rx``, where ``rx_power`` reads it. Currents at tt as designed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current (mA)
+     - Power at 2.5 V (mW)
+   * - ``rxbias``
+     - 0.29
+     - 0.73
+   * - input followers and their thermal lag pair
+     - 0.45
+     - 1.13
+   * - stage 1
+     - 1.20
+     - 3.00
+   * - stage 2
+     - 2.60
+     - 6.50
+   * - stage 3
+     - 2.30
+     - 5.75
+   * - output stage
+     - 2.40
+     - 6.00
+   * - mute and squelch divider
+     - 0.16
+     - 0.40
+   * - ``laol``
+     - 0.06
+     - 0.15
+   * - la, laol and rxbias
+     - 9.46
+     - 23.7
+
+Measured at tt in the clean-clone CI run of revision 307d0c9: ``la_tran`` reads 25.4 mW for
+``la``, ``laol`` and ``rxbias`` from a transient under 1 mApp, and ``chain`` reads ``rx_power`` =
+29.53 mW for every block on ``vcc_rx`` and the logic's ``vdd`` under 20 uApp, against 30 mW.
+The first cut read 29.0 mW; the 30 mW row was passed at 30.11 mW until stage 3's tails went
+from 2 x 1.15 to 2 x 1.05 mA.
 
 Ports
 -----
@@ -231,9 +461,198 @@ Ports
 Figures
 -------
 
-FIGURES
+Every row of the amplifier, its loop and the chain, from the clean-clone CI run of revision
+307d0c9 (``signoff run signoff/rxfe.toml``; schematic amplifier, loop and bias behind the
+extracted rxfe cells). A range is over mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``la_gain``
+     - dB
+     - 33 to 33
+     -
+     -
+     -
+     -
+   * - ``la_gain_corners``
+     - dB
+     - 33 to 33
+     - 31 to 31
+     - 29.6 to 29.6
+     - 37.3 to 37.3
+     - 34.8 to 34.8
+   * - ``la_bw``
+     - GHz
+     - 14.8
+     - 13.4
+     - 12.5
+     - 17.9
+     - 16.6
+   * - ``la_cin``
+     - fF
+     - 22.9
+     - 23
+     - 23.6
+     - 22.5
+     - 22.7
+   * - ``la_tails``
+     - V
+     - 0.375
+     - 0.339
+     - 0.354
+     - 0.395
+     - 0.401
+   * - ``la_tails_overload``
+     - V
+     - 0.281
+     - 0.235
+     - 0.178
+     - 0.378
+     - 0.353
+   * - ``la_irn``
+     - mV
+     - 0.409
+     - 0.403
+     - 0.556
+     - 0.306
+     - 0.397
+   * - ``la_low_corner``
+     - MHz
+     - 0.38
+     - 0.266
+     - 0.447
+     - 0.355
+     - 0.513
+   * - ``la_tap_muted``
+     - mV
+     - 6.03e-06
+     - 7.42e-06
+     - 9.48e-06
+     - 5.82e-06
+     - 6.77e-06
+   * - ``laol_margin``
+     - deg
+     - 76.6
+     - 77.1
+     - 85.3
+     - 63.5
+     - 75
+   * - ``la_vce``
+     - V
+     - 1.42
+     - 1.45
+     - 1.4
+     - 1.43
+     - 1.39
+   * - ``la_droop``
+     - %
+     - 0.0154
+     - 0.337
+     - 0.343
+     - 0.187
+     - 0.417
+   * - ``la_squelch``
+     - mV
+     - -243
+     - -228
+     - -223
+     - -271
+     - -255
+   * - ``chain_errors``
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``chain_overload_errors``
+     - 
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``chain_dj``
+     - ps
+     - 0.601
+     - 1.08
+     - 1.38
+     - 0.958
+     - 0.485
+   * - ``chain_overload_dj``
+     - ps
+     - 6.4
+     - 7.04
+     - 3.13
+     - 5.55
+     - 5.03
+   * - ``chain_swing``
+     - mV
+     - 572
+     - 519
+     - 530
+     - 619
+     - 610
+   * - ``chain_overload_swing``
+     - mV
+     - 563
+     - 507
+     - 527
+     - 604
+     - 604
+   * - ``chain_vce``
+     - V
+     - 1.43
+     - 1.46
+     - 1.41
+     - 1.44
+     - 1.42
+   * - ``chain_dj_mismatch``
+     - ps
+     - 0.96 to 4.41
+     -
+     -
+     -
+     -
+   * - ``la_tap_offset``
+     - mV
+     - -13.3 to 19.1
+     -
+     -
+     -
+     -
+   * - ``rx_power``
+     - mW
+     - 29.5
+     -
+     -
+     -
+     -
+
 
 Open items
 ----------
 
-OPEN_ITEMS
+The tap offset is far from its 0.17 mV sigma. The loop senses stage 3, so the tap keeps
+stage 2's offset and the loop's own; three attempts and their figures are in
+``doc/failures.rst``, and the row stays printed as unmet with those records.
+
+Under 1 mApp at ss_hot the mute's fixed sink falls to 0.18 V across it, under the 0.2 V row,
+because its hv cascode is narrow; a wider cascode is the fix.
+
+The operating points of the whole receiver converge only with gmin stepping, and which corners
+converge has moved with small changes to any netlist. Each rx bench carries the ngspice options
+under which all its corners and samples converged in the runs above; any change to ``la``,
+``laol`` or ``rxbias`` must rerun every rx bench at every corner (``doc/failures.rst``).
+
+ngspice's AC analysis gives self-heating the wrong sign, so the small-signal benches run the
+amplifier without it. rxfe's own ``ac`` bench does not, and its low-frequency rows carry the
+same error.

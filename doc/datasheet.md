@@ -11,7 +11,7 @@ start-up biases every block. All three blocks are drawn (the signal path as `cor
 offset loop as `ocl`, the bias as `ptat`) and placed in one macro, and the figures below come
 from their extracted netlists.
 
-Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision 6177c74, verdict OPEN, unless it says otherwise.
+Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision 307d0c9, verdict OPEN, unless it says otherwise.
 
 ## Block diagram
 
@@ -63,7 +63,7 @@ read from each run's netlist.
 | -3 dB bandwidth of the differential transimpedance | at least 7 | 12.83 | 12.01 | 9.666 | 16.80 | 13.94 | GHz | extracted core, ocl, ptat | met |
 | Largest HBT collector-emitter voltage, operating point and 20 uApp PRBS7, at 2.625 V | at most 1.5 | 1.187 | 1.175 | 1.212 | 1.159 | 1.192 | V | extracted core, ocl, ptat | met |
 | Input-referred noise current: output noise to 7 GHz over midband transimpedance | at most 2 | 1.486 |  |  |  |  | uA | extracted core, ocl, ptat | met |
-| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.4010 | 0.3958 | 0.1165 | 0.2807 | 0.3452 | ps | extracted core, ocl, ptat | met |
+| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.3812 | 0.3753 | 0.1338 | 0.2359 | 0.2962 | ps | extracted core, ocl, ptat | met |
 | Differential output offset after cancellation, untrimmed, mean +- 3 sigma | -3 to 3 | -0.8381 / 0.7754 |  |  |  |  | mV | extracted core, ocl, ptat | met |
 | Supply power | at most 40 | 36.07 |  |  |  |  | mW | extracted core, ocl, ptat | met |
 | Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre, typical corner | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat | met |
@@ -81,26 +81,28 @@ read from each run's netlist.
 | Worst hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
 | Violations of the routed logic: routing DRC, unrouted nets, antenna, and the kit's DRC on its GDS | at most 0 |  |  |  |  |  |  |  | not measured |
 | -3 dB bandwidth, typical corner (stretch) | at least 9 | 12.83 |  |  |  |  | GHz | extracted core, ocl, ptat | met (stretch) |
-| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.741 | 2.369 | 6.601 | 0.5618 | 1.091 | ps | extracted core, ocl, ptat | met (stretch) |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.485 |  |  |  |  | ps | extracted core, ocl, ptat | met |
+| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.755 | 2.372 | 6.686 | 0.5902 | 1.131 | ps | extracted core, ocl, ptat | met (stretch) |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.438 |  |  |  |  | ps | extracted core, ocl, ptat | met |
 | Differential output offset after cancellation, untrimmed, mean +- 3 sigma, slow hot and fast cold | -3 to 3 |  |  | -0.6723 / 0.7480 | -0.6996 / 0.7495 |  | mV | extracted core, ocl, ptat | met |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.316 | 1.372 |  | ps | extracted core, ocl, ptat | met |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.300 | 1.291 |  | ps | extracted core, ocl, ptat | met |
 | Largest HBT collector-emitter voltage under 1 mApp PRBS7 overload, at 2.625 V | at most 1.5 | 1.388 | 1.443 | 1.371 | 1.403 | 1.313 | V | extracted core, ocl, ptat | met |
 | Low corner of the offset-cancellation loop | at most 1 | 0.2012 | 0.1375 | 0.1102 | 0.3741 | 0.2511 | MHz | extracted core, ocl, ptat | met |
 | Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 8.132 |  |  |  |  | % | extracted core, ocl, ptat | met |
 | Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 87.40 | 87.86 | 88.52 | 85.58 | 87.54 | deg | extracted core, ocl, ptat | met |
-| Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe | at least 30 | 31.95 |  |  |  |  | dB | extracted core, ocl, ptat; la, laol schematic | met |
-| -3 dB bandwidth of the limiting amplifier, searched upward from 100 MHz | at least 12 | 14.61 |  |  |  |  | GHz | extracted core, ocl, ptat; la, laol schematic | met |
-| Input capacitance of the limiting amplifier per side at 1 GHz, coupling capacitor's plates and wire included | at most 35 | 33.50 |  |  |  |  | fF | extracted core, ocl, ptat; la, laol schematic | met |
-| Least drain voltage of the limiting amplifier's tail current sources | at least 0.3 | 0.4784 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
-| Input-referred noise of the limiting amplifier: output noise to 7 GHz over midband gain | at most 0.6 | 0.2383 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | met |
-| Differential offset at the limiting amplifier's tap after its offset loop, mean +- 3 sigma | -0.5 to 0.5 | -14.55 / 15.05 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | missed |
-| Low corner of the limiting amplifier with its offset loop, searched downward from 100 MHz | at most 1 | 6.998 |  |  |  |  | MHz | extracted core, ocl, ptat; la, laol schematic | missed |
-| Phase margin of the limiting amplifier's offset loop, opened at the bias wires | at least 60 | 75.21 |  |  |  |  | deg | extracted core, ocl, ptat; la, laol schematic | met |
-| Largest HBT collector-emitter voltage of the limiting amplifier, operating point and 1 mApp PRBS7, at 2.625 V | at most 1.5 | 1.467 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
-| Least drain voltage of the limiting amplifier's tails and output cascode under 1 mApp PRBS7 | at least 0.2 | 0.4060 |  |  |  |  | V | extracted core, ocl, ptat; la, laol schematic | met |
-| Droop at the limiting amplifier's tap over seven bit times after a 10 uA step, rxfe's loop and the amplifier's together | at most 0.5 | 0.07409 |  |  |  |  | % | extracted core, ocl, ptat; la, laol schematic | met |
-| Differential output of the limiting amplifier with sq high under 1 mApp PRBS7, highest value | at most -200 | -246.9 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol schematic | met |
+| Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe | at least 30 | 33.03 |  |  |  |  | dB | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe, at every corner | at least 26 | 33.03 | 31.02 | 29.59 | 37.32 | 34.78 | dB | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential offset at the tap at the operating point with sq high: the offset loop stays closed while the output is muted | at most 10 | 6.028e-06 | 7.421e-06 | 9.478e-06 | 5.816e-06 | 6.772e-06 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| -3 dB bandwidth of the limiting amplifier, searched upward from 100 MHz | at least 12 | 14.82 | 13.41 | 12.46 | 17.90 | 16.62 | GHz | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Input capacitance of the limiting amplifier per side at 1 GHz, coupling capacitor's plates and wire included | at most 35 | 22.87 | 22.98 | 23.62 | 22.52 | 22.74 | fF | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Least drain voltage of the limiting amplifier's tail current sources | at least 0.3 | 0.3754 | 0.3389 | 0.3537 | 0.3949 | 0.4014 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Input-referred noise of the limiting amplifier: output noise to 7 GHz over midband gain | at most 0.6 | 0.4088 | 0.4026 | 0.5563 | 0.3056 | 0.3974 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential offset at the limiting amplifier's tap after its offset loop, mean +- 3 sigma | -0.5 to 0.5 | -13.33 / 19.15 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
+| Low corner of the limiting amplifier with its offset loop, searched downward from 100 MHz | at most 1 | 0.3800 | 0.2655 | 0.4466 | 0.3546 | 0.5133 | MHz | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Phase margin of the limiting amplifier's offset loop, opened at the bias wires, with 3 dB of loop gain added for the electrothermal gain that the AC analysis cannot show | at least 60 | 76.59 | 77.13 | 85.33 | 63.52 | 74.97 | deg | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Largest HBT collector-emitter voltage of the limiting amplifier, operating point and 1 mApp PRBS7, at 2.625 V | at most 1.5 | 1.420 | 1.447 | 1.402 | 1.428 | 1.393 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Least drain voltage of the limiting amplifier's tails and output cascode under 1 mApp PRBS7 | at least 0.2 | 0.2814 | 0.2349 | 0.1775 | 0.3783 | 0.3531 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
+| Droop at the limiting amplifier's tap over seven bit times after a 10 uA step, rxfe's loop and the amplifier's together | at most 0.5 | 0.01537 | 0.3372 | 0.3426 | 0.1875 | 0.4173 | % | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential output of the limiting amplifier with sq high under 1 mApp PRBS7, highest value | at most -200 | -243.4 | -228.3 | -223.0 | -271.0 | -254.9 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | LOS assert level at th = 01, PRBS7 at rxfe's input, 8 uApp within 1 dB | 7.13 to 8.98 | 8.315 |  |  |  |  | uApp | extracted ptat; losdet schematic | met |
 | Smallest step between the assert levels of neighbouring codes | at least 2.5 | 2.909 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Largest step between the assert levels of neighbouring codes | at most 3.5 | 3.280 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
@@ -108,23 +110,31 @@ read from each run's netlist.
 | Largest LOS hysteresis over the four codes, deassert over assert amplitude | at most 4 | 3.191 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Detector's load on each tap of the limiting amplifier, at 5 GHz | at most 10 | 6.908 |  |  |  |  | fF | extracted ptat; losdet schematic | met |
 | Tap noise through the detector's gain stage, referred to the tap, at most what the dark bench injects | at most 5.8 | 5.760 |  |  |  |  | mV | extracted core, ocl, ptat; losdet schematic | met |
-| Dark reading, offset and noise together, below the th = 00 assert level | at least 6 | 5.130 |  |  |  |  | dB | extracted ptat; losdet schematic | missed |
+| Dark reading, offset and noise together, below the th = 00 assert level | at least 6 | 4.866 |  |  |  |  | dB | extracted ptat; losdet schematic | missed |
 | det high at any code in the dark, offset and noise together | at most 0 | 0 |  |  |  |  |  | extracted ptat; losdet schematic | met |
 | Detector settling to within 5 % of an amplitude step, up or down | at most 1000 | 74.25 |  |  |  |  | ns | extracted ptat; losdet schematic | met |
-| Bit errors at dout of a 10 Gb/s PRBS7 at 20 uApp through rxfe and the limiting amplifier, sampled at the eye centre | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Bit errors at dout of a 10 Gb/s PRBS7 at 1 mApp through rxfe and the limiting amplifier | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 20 uApp, no device noise | at most 12 | 1.044 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 1 mApp | at most 20 | 0.8725 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 20 uApp, with mismatch | at most 12 | 1.253 |  |  |  |  | ps | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Differential peak-to-peak swing at dout, PRBS7 at 20 uApp | 400 to 800 | 563.5 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Differential peak-to-peak swing at dout, PRBS7 at 1 mApp | 400 to 800 | 582.4 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Largest HBT collector-emitter voltage of rxfe and the limiting amplifier, PRBS7 at 1 mApp, at 2.625 V | at most 1.5 | 1.443 |  |  |  |  | V | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Power of la, laol and losdet on both supplies, averaged over a PRBS7 transient at 20 uApp | at most 30 | 29.01 |  |  |  |  | mW | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| los before the drop, after 65 ns of PRBS7 at 16 uApp, code 01 and tsel = 00 | at most 0.1 | 0.000 |  |  |  |  | V | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Clock cycles from det's fall to los's rise at tsel = 00: four counted, two in the synchroniser, and one more edge that the run through the bridges shows | 5 to 7 | 5.198 |  |  |  |  |  | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| LOS time with tsel = 11 at 156.25 MHz: the detector's delay after a drop to 7 uApp plus 8194 clock cycles | at most 100 | 52.50 |  |  |  |  | us | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Highest dout_p - dout_n with sq_en high and los asserted | at most -200 | -273.3 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
-| Peak-to-peak of dout_p - dout_n with sq_en high and los asserted, under 7 uApp of PRBS7 | at most 10 | 2.507 |  |  |  |  | mV | extracted core, ocl, ptat; la, laol, losdet schematic | met |
+| Bit errors at dout of a 10 Gb/s PRBS7 at 20 uApp through rxfe and the limiting amplifier, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Bit errors at dout of a 10 Gb/s PRBS7 at 1 mApp through rxfe and the limiting amplifier | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, no device noise | at most 12 | 0.6011 | 1.080 | 1.383 | 0.9576 | 0.4846 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 1 mApp | at most 20 | 6.398 | 7.045 | 3.132 | 5.552 | 5.029 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, with mismatch | at most 12 | 4.410 |  |  |  |  | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 20 uApp | 400 to 800 | 571.8 | 519.0 | 530.4 | 618.9 | 610.0 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 1 mApp | 400 to 800 | 563.5 | 507.1 | 526.9 | 603.7 | 603.7 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Largest HBT collector-emitter voltage of rxfe and the limiting amplifier, PRBS7 at 1 mApp, at 2.625 V | at most 1.5 | 1.431 | 1.457 | 1.412 | 1.438 | 1.423 | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Power of la, laol and losdet on both supplies, averaged over a PRBS7 transient at 20 uApp | at most 30 | 29.53 |  |  |  |  | mW | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| los before the drop, after 65 ns of PRBS7 at 16 uApp, code 01 and tsel = 00 | at most 0.1 | 0.000 |  |  |  |  | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Clock cycles from det's fall to los's rise at tsel = 00: four counted, two in the synchroniser, and one more edge that the run through the bridges shows | 5 to 7 | 5.525 |  |  |  |  |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| LOS time with tsel = 11 at 156.25 MHz: the detector's delay after a drop to 7 uApp plus 8194 clock cycles | at most 100 | 52.50 |  |  |  |  | us | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Highest dout_p - dout_n with sq_en high and los asserted | at most -200 | -280.4 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Peak-to-peak of dout_p - dout_n with sq_en high and los asserted, under 7 uApp of PRBS7 | at most 10 | 6.249 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| rxbias PTAT current after a slow 0 to VCC ramp from rest, over its value at the operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | schematic | met |
+| rxbias flat current after a slow 0 to VCC ramp from rest, over its value at the operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | schematic | met |
+| rxbias PTAT current against 16 VT ln 8 over its rppd resistor, at this corner and temperature | 0.95 to 1.05 | 1.008 | 0.9721 | 0.9957 | 1.021 | 1.032 |  | schematic | met |
+| Largest change of the rxbias flat current from -40 to 85 C, over its value at 27 C, at this corner's process and supply | at most 2 | 0.4151 | 0.6749 | 0.6749 | 0.6324 | 0.6324 | % | schematic | met |
+| Least rxbias difference current over the PTAT current from -40 to 85 C, at this corner's process and supply | at least 0.03 | 0.07169 | 0.06687 | 0.06687 | 0.07426 | 0.07426 |  | schematic | met |
+| Largest HBT collector-emitter voltage of rxbias, operating point and supply ramp, at 2.625 V | at most 1.4 | 1.035 | 1.116 | 0.9973 | 1.082 | 0.9654 | V | schematic | met |
+| Largest voltage between two terminals of an sg13_lv device of rxbias, operating point and supply ramp, at 2.625 V | at most 1.5 | 0.8364 | 0.7878 | 0.9217 | 0.7300 | 0.8753 | V | schematic | met |
+| Power of rxbias from vcc (stretch) | at most 0.5 | 0.7337 |  |  |  |  | mW | schematic | missed (stretch) |
 
 ![transimpedance at the five corners](datasheet_zt.png)
 
@@ -191,10 +201,10 @@ one row on that cell alone):
 
 | Cell | Area (um2) | Configuration | Verdict, revision |
 |---|---|---|---|
-| core | 14,286 | signoff/core.toml | PASS, 6177c74 |
-| ocl | 17,678 | signoff/ocl.toml | PASS, 6177c74 |
-| ptat | 5,018 | signoff/ptat.toml | PASS, 6177c74 |
-| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, 6177c74 |
+| core | 14,286 | signoff/core.toml | PASS, 307d0c9 |
+| ocl | 17,678 | signoff/ocl.toml | PASS, 307d0c9 |
+| ptat | 5,018 | signoff/ptat.toml | PASS, 307d0c9 |
+| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, 307d0c9 |
 
 ![macro layout](rxfe_layout.png)
 
