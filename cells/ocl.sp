@@ -2,10 +2,14 @@
 
 .subckt ocl senp senn vsteerp vsteern vbt vcc gnd
 
-* references from the supply: common mode 0.40*vcc, clamp 0.535*vcc
+* references from the supply: cascodes 0.40*vcc, common mode 0.36*vcc, clamp 0.535*vcc
+* The common mode sits below the cascodes' bias, so that at 500 uA of photocurrent the
+* steering lines stay 0.25 V under the clamp and the steered halves out of triode at ff_hot,
+* while the sinks under the cascodes keep their drains.
 xrtop vcc clampref gnd rhigh w=1u l=40.9u b=0 $ 58k, 20 uA divider
 xrmid clampref vref gnd rhigh w=1u l=11.8u b=0 $ 17k
-xrbot vref gnd gnd rhigh w=1u l=35.2u b=0 $ 50k
+xrcm vref vcm gnd rhigh w=1u l=3.52u b=0 $ 5k
+xrbot vcm gnd gnd rhigh w=1u l=31.68u b=0 $ 45k
 
 * bias from vbt
 xmref ncasc vbt gnd gnd sg13_lv_nmos w=0.75u l=0.5u ng=1 as=0.23p ad=0.23p ps=2.1u pd=2.1u $ vbt density; about 5 uA at its low drain voltage
@@ -51,7 +55,7 @@ xmlnb vsteern nbias gnd gnd sg13_lv_nmos w=2u l=80u ng=1 as=0.6p ad=0.6p ps=4.6u
 
 * Common-mode feedback takes its current out of the pair's source node, so only the two
 * loads need to match. The resistor between each sensing pair's sources widens its linear
-* range, so the common mode stays near vref while the outputs are steered apart.
+* range, so the common mode stays near vcm while the outputs are steered apart.
 xmcmap cmsap nbias gnd gnd sg13_lv_nmos w=4.3u l=40u ng=1 as=1.3p ad=1.3p ps=9.2u pd=9.2u $ 1.5 uA each, same length as xmnt so that the balance tracks the tail
 xmcmbp cmsbp nbias gnd gnd sg13_lv_nmos w=4.3u l=40u ng=1 as=1.3p ad=1.3p ps=9.2u pd=9.2u
 xmcman cmsan nbias gnd gnd sg13_lv_nmos w=4.3u l=40u ng=1 as=1.3p ad=1.3p ps=9.2u pd=9.2u
@@ -59,9 +63,9 @@ xmcmbn cmsbn nbias gnd gnd sg13_lv_nmos w=4.3u l=40u ng=1 as=1.3p ad=1.3p ps=9.2
 xrcmp cmsap cmsbp gnd rhigh w=0.5u l=33.6u b=0 $ 100k, 0.15 V of linear range at 1.5 uA
 xrcmn cmsan cmsbn gnd rhigh w=0.5u l=33.6u b=0
 xmcsp source vsteerp cmsap gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u $ hv for the drain at the pair's source
-xmcrp vcc vref cmsbp gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmcrp vcc vcm cmsbp gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 xmcsn source vsteern cmsan gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
-xmcrn vcc vref cmsbn gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmcrn vcc vcm cmsbn gnd sg13_hv_nmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
 
 * The clamp senses the outputs at their gates, so it adds no leakage to the integrator. An
 * output that passes clampref turns its sensing device on, and that device takes the tail

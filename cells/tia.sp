@@ -21,15 +21,17 @@ xrcb vcc out gnd rppd w=2u l=4.5u
 xrfa out mid gnd rsil w=1u l=27.5u
 xrfb mid in gnd rsil w=1u l=27.5u
 
-* fixed sink, x10 copy of the vbs reference
-* 1 kohm of degeneration keeps its noise near 4kT/R
-xmsa in vbs sa gnd sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=0.7u ps=21.4u
-xmsb in vbs sb gnd sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=0.7u ps=21.4u
-xrsa sa gnd gnd rppd w=5u l=38u
-xrsb sb gnd gnd rppd w=5u l=38u
+* fixed sink, x8 copy of the vbs reference
+* 1.25 kohm of degeneration keeps its noise near 4kT/R
+xmsa in vbs sa gnd sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=0.7u ps=17.4u
+xmsb in vbs sb gnd sg13_lv_nmos w=16u l=0.5u ng=2 ad=2.72p as=5.44p pd=0.7u ps=17.4u
+xrsa sa gnd gnd rppd w=4u l=38u
+xrsb sb gnd gnd rppd w=4u l=38u
 
 * steered half, gate from the offset loop
-xmta in vsteer vtail gnd sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=5.7u ps=5.7u
-xmtb in vsteer vtail gnd sg13_lv_nmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=5.7u ps=5.7u
+* Two fingers keep the gate drive for the whole tail under 0.7 V at the slow corners, so
+* the loop still steers 500 uA with the tail out of triode.
+xmta in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11.4u
+xmtb in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11.4u
 
 .ends tia

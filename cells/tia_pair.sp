@@ -7,7 +7,8 @@ xr inr outr vsteern vtail vbs vcc gnd tia
 * the photodiode's 150 fF, seen by the replica
 xcd inr gnd cap_cmim w=10u l=10u
 
-* steered pair tail, 0.6 mA from vbt
-xmtail vtail vbt gnd gnd sg13_lv_nmos w=60u l=0.5u ng=12 ad=10.2p as=11.9p pd=4.1u ps=14.8u
+* steered pair tail, 0.8 mA from vbt
+* The loop cancels mean photocurrent up to this tail, which falls to 0.62 mA at ss_cold.
+xmtail vtail vbt gnd gnd sg13_lv_nmos w=80u l=0.5u ng=16 ad=13.6p as=15.3p pd=5.44u ps=16.12u
 
 .ends tia_pair

@@ -13,7 +13,7 @@ TIA_ROLES = ["s", "r", "r", "s"]
 PAIR_COLUMNS = [72.0, 83.0, 94.0, 105.0]
 PAIR_ROLES = ["p", "n", "n", "p"]
 
-Y_RS = 2.0          # sink degeneration, rppd 5 x 38
+Y_RS = 2.0          # sink degeneration, rppd 4 x 38
 Y_MOS = 42.0        # sinks and steered halves
 Y_DRAIN = 44.5      # their drains' strap, the input
 Y_RE = 57.0         # emitter resistors
@@ -40,6 +40,10 @@ X_LEFT, X_RIGHT = 1.0, 128.0
 X_OUTS_DROP, X_OUTR_DROP = 64.5, 65.5
 X_INR_DROP = 49.0
 X_VBT = 62.0        # bias drop of the tails
+X_TAIL = 46.0       # the steered pair's tail, 16 fingers of 5 um
+TAIL_FINGERS = 16
+SINK_FINGER = 8.0   # fixed sink halves, two fingers each
+Y_VBS = Y_MOS + SINK_FINGER + 0.4   # the sinks' gate bars
 
 
 def hbt(core, center, y):
@@ -64,12 +68,12 @@ def tia_array(core):
         outer = role == "s"
 
         # sink degeneration, top head on the sink's sources, bottom head to the ground row
-        core.device("rppd", {"w": "5u", "l": "38u"}, x - 4.5, Y_RS)
+        core.device("rppd", {"w": "4u", "l": "38u"}, x - 4.5, Y_RS)
         core.box("m1", x - 2.3, 0.0, x - 1.7, Y_RS - 0.2)
 
         # sink half: sources on the outer strips, drain in the middle
         sink = x - 4.0
-        gate = core.nmos(sink, Y_MOS, 10.0, 2)
+        gate = core.nmos(sink, Y_MOS, SINK_FINGER, 2)
         for k in (0, 2):
             sx = core.strip(sink, k)
             core.box("m1", sx - 0.08, Y_RS + 38.1, sx + 0.08, Y_MOS + 0.1)
@@ -77,11 +81,12 @@ def tia_array(core):
         core.strip_via(drain, Y_DRAIN)
         core.via("m1", "m2", drain, gate)
 
-        # steered half: drain on strip 1, source (vtail) on strip 0
+        # steered half: drain on strip 1, sources (vtail) on strips 0 and 2
         steer = x + 1.5
-        steer_gate = core.nmos(steer, Y_MOS, 5.0, 1)
+        steer_gate = core.nmos(steer, Y_MOS, 5.0, 2)
         core.strip_via(core.strip(steer, 1), Y_DRAIN)
-        core.strip_via(core.strip(steer, 0), T_VTAIL, upper="m3")
+        for k in (0, 2):
+            core.strip_via(core.strip(steer, k), T_VTAIL, upper="m3")
         core.hwire("m2", drain, core.strip(steer, 1), Y_DRAIN, 0.4)
         gx = steer + 0.59
         core.via("m1", "m4", gx, steer_gate)
@@ -149,25 +154,26 @@ def tia_array(core):
     core.hwire("m3", X_LEFT, r2 + 2.09, T_VSTEERN, 0.4)
     core.hwire("m3", s0 + 1.3, X_OUTS_DROP, T_OUTS, 0.4)
     core.hwire("m3", r1 + 1.3, X_OUTR_DROP, T_OUTR, 0.4)
-    core.hwire("m2", X_LEFT, s3 - 2.77, Y_MOS + 10.4, 0.4)
-    core.hwire("m3", s0 + 1.65, 59.0, T_VTAIL, 0.4)
+    core.hwire("m2", X_LEFT, s3 - 2.77, Y_VBS, 0.4)
+    core.hwire("m3", s0 + 1.65, core.strip(X_TAIL, TAIL_FINGERS - 1), T_VTAIL, 0.4)
     core.hwire("m3", X_LEFT, 61.0, T_GND, 1.0)
 
 
 def tia_tail(core):
-    x = 48.0
-    gate = core.nmos(x, Y_MOS, 5.0, 12)
-    for k in range(13):
+    x = X_TAIL
+    last = core.strip(x, TAIL_FINGERS)
+    gate = core.nmos(x, Y_MOS, 5.0, TAIL_FINGERS)
+    for k in range(TAIL_FINGERS + 1):
         sx = core.strip(x, k)
         if k % 2:
             core.strip_via(sx, T_VTAIL, upper="m3")
         else:
             core.strip_via(sx, 45.5)
-    core.hwire("m2", core.strip(x, 0), core.strip(x, 12), 45.5, 0.4)
-    core.via("m2", "m4", core.strip(x, 12) + 1.0, 45.5)
-    core.hwire("m2", core.strip(x, 12), core.strip(x, 12) + 1.0, 45.5, 0.4)
-    core.vwire("m4", core.strip(x, 12) + 1.0, 45.5, T_GND)
-    core.via("m3", "m4", core.strip(x, 12) + 1.0, T_GND)
+    core.hwire("m2", core.strip(x, 0), last, 45.5, 0.4)
+    core.via("m2", "m4", last + 1.0, 45.5)
+    core.hwire("m2", last, last + 1.0, 45.5, 0.4)
+    core.vwire("m4", last + 1.0, 45.5, T_GND)
+    core.via("m3", "m4", last + 1.0, T_GND)
     core.via("m1", "m2", x + 5.0, gate)
     return x + 5.0, gate
 
@@ -203,7 +209,7 @@ def dummies(core, ground_drop):
     pitch = TIA_COLUMNS[1] - TIA_COLUMNS[0]
     for x in (TIA_COLUMNS[0] - pitch, TIA_COLUMNS[-1] + pitch):
         # sink degeneration, heads on the ground row
-        dummy(core, "rppd", {"w": "5u", "l": "38u"}, x - 4.5, Y_RS, 5.0, 38.0, 0.28)
+        dummy(core, "rppd", {"w": "4u", "l": "38u"}, x - 4.5, Y_RS, 4.0, 38.0, 0.28)
         core.box("m1", x - 2.3, 0.0, x - 1.7, Y_RS - 0.2)
         # feedback and collector resistors, heads onto a short ground line
         low, _ = dummy(core, "rsil", {"w": "1u", "l": "27.5u"}, x - 3.5, Y_RF, 1.0, 27.5, 0.2)
@@ -357,7 +363,7 @@ def build(path):
     core.label("m3", "in", X_LEFT, T_IN)
     core.label("m3", "vsteerp", X_LEFT, T_VSTEERP)
     core.label("m3", "vsteern", X_LEFT, T_VSTEERN)
-    core.label("m2", "vbs", X_LEFT, Y_MOS + 10.4)
+    core.label("m2", "vbs", X_LEFT, Y_VBS)
     core.label("m4", "vbt", X_VBT, Y_BOTTOM + 0.15)
     core.label("m3", "vcc", X_LEFT, T_VCC)
     core.label("m3", "gnd", X_LEFT, T_GND)

@@ -46,7 +46,7 @@ LANE = {"vsteern": 101.3, "vsteerp": 102.1, "cascode": 102.9, "vcc": 103.7, "sou
 Y_HV = 100.0                      # sg13_hv nmos row, gate bars below
 X_HV = 108.0
 HV_PITCH = 2.6
-GATE_TRACK = {"vref": 97.6, "vsteerp": 96.8, "vsteern": 96.0, "clampref": 95.2, "vbt": 94.4}
+GATE_TRACK = {"vref": 97.6, "vsteerp": 96.8, "vsteern": 96.0, "clampref": 95.2, "vbt": 94.4, "vcm": 93.6}
 SD_TRACK = {"source": 109.0, "vcc": 109.8, "clampk": 110.6, "ptail": 111.4, "cascode": 112.2,
             "pbias": 113.0}
 CMS_TRACK = {"cmsbn": 90.0, "cmsbp": 91.9, "cmsap": 104.9, "cmsan": 106.8}
@@ -325,14 +325,14 @@ HV_ROW = [
     ("xmrefc", "nmosHV", 2.0, 0.5, "pbias", "ncasc", "vref"),
     ("xmref", "nmos", 0.75, 0.5, "ncasc", "gnd", "vbt"),
     ("xmcsp", "nmosHV", 8.0, 1.0, "cmsap", "source", "vsteerp"),
-    ("xmcrp", "nmosHV", 8.0, 1.0, "cmsbp", "vcc", "vref"),
-    ("xmcrn", "nmosHV", 8.0, 1.0, "vcc", "cmsbn", "vref"),
+    ("xmcrp", "nmosHV", 8.0, 1.0, "cmsbp", "vcc", "vcm"),
+    ("xmcrn", "nmosHV", 8.0, 1.0, "vcc", "cmsbn", "vcm"),
     ("xmcsn", "nmosHV", 8.0, 1.0, "source", "cmsan", "vsteern"),
     ("xmclp", "nmosHV", 1.0, 1.0, "source", "clampk", "vsteerp"),
     ("xmclref", "nmosHV", 2.0, 1.0, "clampk", "vcc", "clampref"),
     ("xmcln", "nmosHV", 1.0, 1.0, "clampk", "source", "vsteern"),
 ]
-SHARED_BARS = [("xmntc", "xmrefc"), ("xmcrp", "xmcrn")]   # vref bars
+SHARED_BARS = [("xmntc", "xmrefc"), ("xmcrp", "xmcrn")]   # the vref and vcm bars
 GATE_STUBS = ["xmntc", "xmref", "xmcsp", "xmcrp", "xmcsn", "xmclp", "xmclref", "xmcln"]
 
 
@@ -396,7 +396,8 @@ def hv_row(d, tracks):
 
 
 X_CMRES = [89.6, 91.0]            # xrcmp, xrcmn (0.5 x 33.6)
-X_DIVIDER = 93.6                  # xrbot with xrmid above
+X_DIVIDER = 93.6                  # xrbot, then xrcm and xrmid above it
+X_VCM = 95.0                      # vcm riser beside the divider
 X_TOP_RES = 95.6                  # xrtop
 X_CLAMP_RES = 97.6                # xrclk
 
@@ -407,12 +408,20 @@ def resistors(d, tracks):
         cx, lo, hi = resistor(d, x, 91.0, 33.6, 0.5)
         pin(d, cx, hi, CMS_TRACK[high], strip=False)
         pin(d, cx, lo, CMS_TRACK[low], strip=False)
-    # divider: xrbot (vref to ground) with xrmid (clampref to vref) above; xrtop beside
-    cx, bot_lo, bot_hi = resistor(d, X_DIVIDER, Y_RES, 35.2)
-    _, mid_lo, mid_hi = resistor(d, X_DIVIDER, Y_RES + 36.4, 11.8)
-    d.box("m1", X_DIVIDER + 0.02, bot_hi - 0.13, X_DIVIDER + 0.98, mid_lo + 0.13)
-    pin(d, cx, (bot_hi + mid_lo) / 2, GATE_TRACK["vref"], strip=False)
+    # divider: xrbot (vcm to ground), xrcm (vref to vcm) and xrmid (clampref to vref) above
+    # it; xrtop beside
+    cx, bot_lo, bot_hi = resistor(d, X_DIVIDER, Y_RES, 31.68)
+    _, cm_lo, cm_hi = resistor(d, X_DIVIDER, Y_RES + 32.88, 3.52)
+    _, mid_lo, mid_hi = resistor(d, X_DIVIDER, Y_RES + 37.6, 11.8)
+    for low, high in ((bot_hi, cm_lo), (cm_hi, mid_lo)):
+        d.box("m1", X_DIVIDER + 0.02, low - 0.13, X_DIVIDER + 0.98, high + 0.13)
+    pin(d, cx, (cm_hi + mid_lo) / 2, GATE_TRACK["vref"], strip=False)
     tracks.add(GATE_TRACK["vref"], cx)
+    tap_vcm = (bot_hi + cm_lo) / 2
+    d.via("m1", "m2", cx, tap_vcm)
+    d.hwire("m2", cx, X_VCM, tap_vcm)
+    pin(d, X_VCM, tap_vcm, GATE_TRACK["vcm"], strip=False)
+    tracks.add(GATE_TRACK["vcm"], X_VCM)
     tx, top_lo, top_hi = resistor(d, X_TOP_RES, Y_RES, 40.9)
     pin(d, tx, top_hi, GATE_TRACK["clampref"], strip=False)
     tracks.add(GATE_TRACK["clampref"], tx)
@@ -619,7 +628,8 @@ INNER = [
     ("m3", "drainn", 100.0, QY + 11.3 + 2.2), ("m3", "drainp", 100.0, QY + 11.3 + 5.2),
     ("m3", "nbias", 95.0, Y_NBIAS), ("m3", "pbias", 110.0, PMOS_SD_TRACK["pbias"]),
     ("m3", "ptail", 110.0, PMOS_SD_TRACK["ptail"]), ("m3", "tailsink", 70.0, Y_TAILSINK),
-    ("m3", "shiftsink", 70.0, Y_SHIFTSINK), ("m3", "vref", 110.0, GATE_TRACK["vref"]),
+    ("m3", "shiftsink", 70.0, Y_SHIFTSINK), ("m3", "vref", 100.0, GATE_TRACK["vref"]),
+    ("m3", "vcm", 110.0, GATE_TRACK["vcm"]),
     ("m3", "clampref", 110.0, GATE_TRACK["clampref"]), ("m3", "clampk", 100.0, SD_TRACK["clampk"]),
     ("m1", "ncasc", X_HV + 2 * HV_PITCH + 1.6, Y_HV + 0.4),
     ("m3", "cmsap", 70.0, CMS_TRACK["cmsap"]), ("m3", "cmsan", 70.0, CMS_TRACK["cmsan"]),

@@ -29,7 +29,7 @@ a degenerated fixed sink and one half of a steered nmos pair. The sinks' current
 lifts the TIA outputs to about 1.2 V, so the post-amplifier's tails keep their headroom when
 cold. The offset loop senses outp and outn through 20 kohm, integrates the error on MIM
 capacitors and steers the pair, which cancels offsets of either sign and up to 0.5 mA of
-mean photocurrent.
+mean photocurrent at every corner: the pair's 0.8 mA tail falls to 0.62 mA at ss_cold.
 
 Polarity: outp - outn rises with photocurrent. The TIA inverts and so does the
 post-amplifier, whose ``outs`` transistor has its collector on outp. The loop closes with one
@@ -201,11 +201,11 @@ Other targets:
 
 | Cell | Ports | What it is |
 |---|---|---|
-| `tia` | in out vsteer vtail vbs vcc gnd | npn13G2 2 x Nx=2 with RF of 390 ohm (rsil, two halves in series), Rc of 310 ohm (rppd), fixed sink with 1 kohm degeneration, one steered nmos |
-| `tia_pair` | in outs outr vsteerp vsteern vbt vbs vcc gnd | signal and replica TIA, 150 fF dummy, steered pair's 0.6 mA tail |
+| `tia` | in out vsteer vtail vbs vcc gnd | npn13G2 2 x Nx=2 with RF of 390 ohm (rsil, two halves in series), Rc of 310 ohm (rppd), fixed sink with 1.25 kohm degeneration, one steered nmos |
+| `tia_pair` | in outs outr vsteerp vsteern vbt vbs vcc gnd | signal and replica TIA, 150 fF dummy, steered pair's 0.8 mA tail |
 | `postamp` | inp inn outp outn vbt vcc gnd | npn pair with 23 ohm and a 384 fF MIM between the emitters, 2.8 mA tail per emitter, 115 ohm loads under a diode and 48 ohm of rsil |
 | `core` | in outp outn vsteerp vsteern vbt vbs vcc gnd | tia_pair and postamp with the outs and outr wires, the drawn cell |
-| `ocl` | senp senn vsteerp vsteern vbt vcc gnd | Gm-C integrator, 192 um2 pmos input pair, common-mode feedback, output clamp, 18.6 pF |
+| `ocl` | senp senn vsteerp vsteern vbt vcc gnd | Gm-C integrator, 192 um2 pmos input pair, common-mode feedback to 0.36 vcc, output clamp, 18.6 pF |
 | `ptat` | vbt vbs vcc gnd | delta-Vbe cell 2:16, rsil resistor, cascoded collectors, current-sensing start-up |
 | `la` | inp inn outp outn tapp tapn biasp biasn sq vbt vcc gnd | limiting amplifier behind rxfe, first cut at tt: 1.6 pF and 200 kohm a side, three npn stages and a CML output into 50 fF, a mute pair on `sq` (`doc/la.rst`) |
 | `laol` | senp senn biasp biasn vbt vcc gnd | the amplifier's Gm-C offset loop: hv nmos input followers, lv pmos pair, 10 pF, pmos followers to the bias |
