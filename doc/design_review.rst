@@ -2,12 +2,12 @@ Design review
 =============
 
 The plan was checked for faults before any circuit existed, from the requirements and the
-plan alone, once more after the first cut (rows S1 and S2), and again when the signal path
-became one drawn cell (rows R17 to R21), when the plan of the limiting amplifier and the
-loss-of-signal detection was written (rows R22 to R25), and when the offset loop and the bias
-cell were drawn (row R26). Each row below is a failing case that could be
-shown, with its severity, the fix (or why there is none) and the test or run that covers it
-now.
+plan alone, once more after the first cut (rows S1 and S2) and after the amplifier's corners
+(row S3), and again when the signal path became one drawn cell (rows R17 to R21), when the
+plan of the limiting amplifier and the loss-of-signal detection was written (rows R22 to
+R25), and when the offset loop and the bias cell were drawn (row R26). Each row below is a
+failing case that could be shown, with its severity, the fix (or why there is none) and the
+test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ now.
    * - R8
      - The degenerated sink alone cannot take the overload's mean current.
      - moderate
-     - Fixed sinks plus a steered pair on a 0.6 mA tail.
+     - Fixed sinks plus a steered pair on a 0.8 mA tail.
      - ``overload`` bench prints ``tail_min_v`` and the steering voltage
        (``vsteer_diff_mv``). The pair's currents are not printed, because device currents
        cannot be probed once tia_pair is extracted.
@@ -279,3 +279,9 @@ now.
      - ``rxbias``, the followers and every other new part sit on ``vcc_rx``; the power table in
        ``doc/la.rst``.
      - ``chain`` at tt (row ``rx_power``). 29.53 mW in the clean-clone CI run of revision 307d0c9.
+   * - S3
+     - At 500 uA the steered tail, 0.47 mA at ss_cold, runs out, giving 76 mV of offset and
+       21 ps of DJ.
+     - serious
+     - An 8x tail, two-finger steered halves, common mode at 0.36 vcc.
+     - Rows ``offset_500u``, ``dj_500u``, ``function_500u``, five corners.

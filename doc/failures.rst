@@ -462,3 +462,32 @@ beside one that senses the tap) and an input stage for that loop of several time
 192 um2 pair with no hv followers in front of it. Neither fits this revision, so the row
 stays printed and unmet with these three records. The detector has its own offset servo
 for the tap, which corrects about 24 mV.
+
+Offset loop out of range at 500 uA
+----------------------------------
+
+The loop is meant to cancel up to 500 uA of mean photocurrent, but its benches ran at 10 uA
+only. With 500 uA into the photodiode the residual offset at ss_cold was -41.0 to +76.2 mV at
+3 sigma (30 mismatch samples, extracted cells, bench ``offset_500u`` on revision 6a8b691),
+-27.3 to +47.8 mV at ss_hot, and 20 uApp of PRBS7 on that mean gave 21.3 ps of DJ at ss_cold
+(bench ``prbs_500u``) with a 26 mV eye and no bit errors.
+
+The steered pair's tail was a 6x copy of ``vbt``. Its PTAT current comes from the ptat's rsil
+resistor, which is highest at the wcs corners, so the tail carried 0.47 mA at ss_cold and
+0.50 mA at ss_hot against 0.59 mA at tt. At 500 uA the pair was switched through, ``vsteern``
+fell to 0.11 V at ss_cold, and the loop's gain was gone. At ss_hot the pair still steered, but
+``vsteerp`` had to rise to 1.14 V, which left the Gm stage's output cascode with 0.02 V and
+brought the clamp into conduction just above, so that 550 uA already broke the loop.
+
+The tail is now an 8x copy (0.80 mA at tt, 0.62 mA at ss_cold), and the fixed sinks drop from
+a 10x to an 8x copy of the ``vbs`` reference, so each TIA input still sinks about 0.77 mA at
+dark and the TIA's operating point stays where it was. The steered halves have two fingers
+each, so the signal side carries the tail with 0.65 to 0.68 V of Vgs at the slow corners. The
+Gm stage's common-mode feedback takes its reference from a new tap at 0.36 vcc while its
+cascodes keep 0.40 vcc, so at 500 uA ``vsteerp`` stays at 1.00 V at ss_hot, 0.27 V under the
+clamp. Its output cascode still has only 0.09 V there, near the edge of saturation, and a
+lower common mode would starve the tail at ss_hot (0.30 V at dark against its 0.21 V
+saturation voltage). On revision 00df85b (``signoff sim`` of ``offset_500u`` and
+``prbs_500u`` on the extracted cells) the offset at 500 uA is -0.66 to +1.44 mV at 3 sigma
+over the five corners and DJ at most 2.9 ps. The fixed sinks' lower current and the steered
+halves' larger gm moved the input noise from 1.49 to 1.53 uA at tt.

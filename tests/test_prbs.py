@@ -173,14 +173,14 @@ def included_stimulus(deck):
 def test_each_judged_bench_names_the_stimulus_of_its_deck():
     config = read_toml(ROOT / "signoff" / "rxfe.toml")
     judged = {bench["name"]: bench for bench in config["bench"] if "measure.eye" in bench.get("post", "")}
-    assert set(judged) == {"prbs", "overload", "chain", "chain_overload"}
+    assert set(judged) == {"prbs", "prbs_500u", "overload", "chain", "chain_overload"}
     for name, bench in judged.items():
         stimulus_name, _ = included_stimulus(ROOT / bench["deck"])
         assert bench["post"] == f"python3 -m measure.eye {stimulus_name}", name
 
 
 def test_judged_decks_run_to_the_stimulus_stop():
-    for name in ("prbs.sp", "overload.sp", "chain_probe.inc"):
+    for name in ("prbs.sp", "prbs_500u.sp", "overload.sp", "chain_probe.inc"):
         text = (ROOT / "benches" / name).read_text()
         assert re.findall(r"^tran .*$", text, re.MULTILINE) == ["tran 1p $&prbs_stop 0 2p"], name
         assert not re.search(r"^op$", text, re.MULTILINE), name
