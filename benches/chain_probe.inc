@@ -4,7 +4,7 @@
 .save v(xcore.outs) v(xcore.outr) v(xcore.xtp.xs.ea) v(xcore.xtp.xs.eb) v(xcore.xtp.xr.ea)
 .save v(xcore.xtp.xr.eb) v(xcore.xpa.ep) v(xcore.xpa.en) v(xcore.xpa.top)
 .save v(xbias.base) v(xbias.collector) v(xbias.emitter)
-.save v(xla.fc) v(xla.g1p) v(xla.g1n) v(tail) v(xla.s2p) v(xla.s2n) v(xla.e2)
+.save v(xla.fc) v(xla.g1p) v(xla.g1n) v(xla.elp) v(xla.eln) v(tail) v(xla.s2p) v(xla.s2n) v(xla.e2)
 .save v(senp) v(senn) v(xla.e3p) v(xla.e3n) v(xla.e4)
 
 .control
@@ -39,6 +39,8 @@ let vce_ptat_1 = v(xbias.base)
 let vce_ptat_8 = v(xbias.collector) - v(xbias.emitter)
 let vce_la_fp = v(xla.fc) - v(xla.g1p)
 let vce_la_fn = v(xla.fc) - v(xla.g1n)
+let vce_la_lp = v(xla.g1p) - v(xla.elp)
+let vce_la_ln = v(xla.g1n) - v(xla.eln)
 let vce_la_1p = v(tapn) - v(tail)
 let vce_la_1n = v(tapp) - v(tail)
 let vce_la_2p = v(xla.s2n) - v(xla.e2)
@@ -48,7 +50,7 @@ let vce_la_3n = v(senp) - v(xla.e3n)
 let vce_la_4p = v(dout_n) - v(xla.e4)
 let vce_la_4n = v(dout_p) - v(xla.e4)
 let vce_max_v = 0
-foreach name vce_tia_s vce_tia_s2 vce_tia_r vce_tia_r2 vce_pa_p vce_pa_n vce_pa_d vce_ptat_1 vce_ptat_8 vce_la_fp vce_la_fn vce_la_1p vce_la_1n vce_la_2p vce_la_2n vce_la_3p vce_la_3n vce_la_4p vce_la_4n
+foreach name vce_tia_s vce_tia_s2 vce_tia_r vce_tia_r2 vce_pa_p vce_pa_n vce_pa_d vce_ptat_1 vce_ptat_8 vce_la_fp vce_la_fn vce_la_lp vce_la_ln vce_la_1p vce_la_1n vce_la_2p vce_la_2n vce_la_3p vce_la_3n vce_la_4p vce_la_4n
   let top = vecmax($name)
   if top > vce_max_v
     let vce_max_v = top

@@ -77,12 +77,13 @@ end
 
 * every HBT at the operating point, collector minus emitter
 let vce_f = v(xla.fc) - v(xla.g1p)
+let vce_l = v(xla.g1p) - v(xla.elp)
 let vce_1 = v(tapn) - v(tail)
 let vce_2 = v(xla.s2n) - v(xla.e2)
 let vce_3 = v(senn) - v(xla.e3p)
 let vce_4 = v(doutn) - v(xla.e4)
 let vce_op_max_v = vce_f
-foreach name vce_f vce_1 vce_2 vce_3 vce_4
+foreach name vce_f vce_l vce_1 vce_2 vce_3 vce_4
   let value = $name
   echo "$name = $&value"
   if $name > vce_op_max_v

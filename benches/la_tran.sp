@@ -10,7 +10,7 @@ rxfe la_tran: limiting amplifier under 1 mApp PRBS7, HBT Vce, tails, power and s
 * and operating points of the whole receiver lean on gmin stepping (doc/failures.rst,
 * "Operating points of the whole receiver"). The overload bench's steps and a stronger shunt
 * from every node keep both at every corner.
-.options rshunt=1e10
+.options rshunt=5e9
 
 * supplies: the amplifier, its loop and their bias have their own source, read apart
 vcc vcc 0 {vdd}
@@ -33,7 +33,7 @@ vsq sq 0 pwl(0 0 10n 0 10.1n {vdd_logic})
 cdoutp doutp 0 50f
 cdoutn doutn 0 50f
 
-.save v(doutp) v(doutn) v(tapp) v(tapn) v(xla.fc) v(xla.g1p) v(xla.g1n) v(tail)
+.save v(doutp) v(doutn) v(tapp) v(tapn) v(xla.fc) v(xla.g1p) v(xla.g1n) v(xla.elp) v(xla.eln) v(tail)
 + v(xla.s2p) v(xla.s2n) v(xla.e2) v(senp) v(senn) v(xla.e3p) v(xla.e3n)
 + v(xla.e4) v(xla.t4) v(xla.mfixed) i(vccla) v(vcc_rx)
 .control
@@ -50,6 +50,8 @@ echo "la_p_mw = $&la_p_mw"
 * every HBT, collector minus emitter; the mute pair shares outp and e4 with xq4n
 let vce_fp = v(xla.fc) - v(xla.g1p)
 let vce_fn = v(xla.fc) - v(xla.g1n)
+let vce_lp = v(xla.g1p) - v(xla.elp)
+let vce_ln = v(xla.g1n) - v(xla.eln)
 let vce_1p = v(tapn) - v(tail)
 let vce_1n = v(tapp) - v(tail)
 let vce_2p = v(xla.s2n) - v(xla.e2)
@@ -59,7 +61,7 @@ let vce_3n = v(senp) - v(xla.e3n)
 let vce_4p = v(doutn) - v(xla.e4)
 let vce_4n = v(doutp) - v(xla.e4)
 let la_vce_max_v = 0
-foreach name vce_fp vce_fn vce_1p vce_1n vce_2p vce_2n vce_3p vce_3n vce_4p vce_4n
+foreach name vce_fp vce_fn vce_lp vce_ln vce_1p vce_1n vce_2p vce_2n vce_3p vce_3n vce_4p vce_4n
   let top = vecmax($name)
   if top > la_vce_max_v
     let la_vce_max_v = top

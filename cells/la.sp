@@ -53,6 +53,13 @@ xq1p tapn g1p e1 gnd npn13G2 Nx=1 selft={selft}
 xq1n tapp g1n e1 gnd npn13G2 Nx=1 selft={selft}
 xmt1 e1 vbp gnd gnd sg13_lv_nmos w=120u l=0.5u ng=24 ad=20.4p as=21.2p pd=13.6u ps=20u $ 1.2 mA
 
+* Below about 1.9 V of supply when cold, the bias cannot lift stage 1's emitters clear of its
+* tail, which then pulls e1 to ground with the pair carrying almost nothing, and the taps
+* follow vcc. xmk1 then carries the tail current from top1, so top1 keeps its drop and the
+* taps stay with it. In operation e1 sits 0.35 V up, where xmk1's gate is at most 0.12 V
+* over its source and it passes under a microamp.
+xmk1 top1 vbp e1 gnd sg13_lv_nmos w=120u l=0.5u ng=24 ad=20.4p as=21.2p pd=13.6u ps=20u
+
 * stage 2
 xrd2 vcc top2 gnd rppd w=13u l=16.8u $ 340 ohm, 0.73 V, which keeps stage 2 under 1.5 V under 1 mApp at 2.625 V
 xmd2 top2 vpd vcc vcc sg13_lv_pmos w=208u l=1u ng=52 ad=35.4p as=36.1p pd=226u ps=234u

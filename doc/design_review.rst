@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was checked for faults before any circuit existed, from the requirements and the
-plan alone, once more after the first cut (rows S1 and S2) and after the amplifier's corners
-(row S3), and again when the signal path became one drawn cell (rows R17 to R21), when the
-plan of the limiting amplifier and the loss-of-signal detection was written (rows R22 to
-R25), and when the offset loop and the bias cell were drawn (row R26). Each row below is a
-failing case that could be shown, with its severity, the fix (or why there is none) and the
-test or run that covers it now.
+The plan was checked for faults before any circuit existed, from the requirements and the plan
+alone, once more after the first cut (rows S1 and S2) and after the amplifier's corners (rows
+S3 and S4), and again when the signal path became one drawn cell (rows R17 to R21), when the
+plan of the limiting amplifier and the loss-of-signal detection was written (rows R22 to R25),
+and when the offset loop and the bias cell were drawn (row R26). Each row below is a failing
+case that could be shown, with its severity, the fix (or why there is none) and the test or
+run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +285,9 @@ test or run that covers it now.
      - serious
      - An 8x tail, two-finger steered halves, common mode at 0.36 vcc.
      - Rows ``offset_500u``, ``dj_500u``, ``function_500u``, five corners.
+   * - S4
+     - Below about 1.9 V when cold, stage 1 cannot lift its emitters off its tail, so its
+       collectors follow vcc during a slow power-up: 1.69 V.
+     - serious
+     - xmk1 carries stage 1's tail from top1 in that state.
+     - Row ``rx_startup_vce_1m``; the 10 us ramp is listed in ``signoff/pending``.

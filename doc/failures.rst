@@ -491,3 +491,30 @@ saturation voltage). On revision 00df85b (``signoff sim`` of ``offset_500u`` and
 ``prbs_500u`` on the extracted cells) the offset at 500 uA is -0.66 to +1.44 mV at 3 sigma
 over the five corners and DJ at most 2.9 ps. The fixed sinks' lower current and the steered
 halves' larger gm moved the input noise from 1.49 to 1.53 uA at tt.
+
+Amplifier HBTs over 1.5 V during power-up
+-----------------------------------------
+
+No bench ramped the amplifier with its loop until ``rx_startup_10u`` and ``rx_startup_1m``,
+which bring ``vcc``, ``vcc_rx`` and ``vdd`` up from rest to 2.625 V and 1.32 V and read every
+HBT of rx. On revision 88709de (``signoff sim`` of both at the five corners) the 10 us ramp
+gave 2.55 to 2.62 V on stage 1 for 6 to 12 us, and the 1 ms ramp 1.58 to 1.69 V at every
+corner but ff_hot (1.45 V).
+
+The slow ramp failed on headroom. The bias rides at ``vcc`` during a slow ramp, but stage 1
+needs the bias, the follower's Vbe and its own Vbe stacked, so when cold it conducts only once
+``vcc`` passes about 1.9 V. Below that its tail pulls the tail node to ground, the level-drop
+source keeps ``top1`` at ``vcc``, and the taps follow ``vcc``. xmk1, an sg13_lv nmos from
+``top1`` to the tail node with its gate on ``vbp``, now carries the tail current from ``top1``
+in that state, so ``top1`` keeps its drop. In operation its gate sits at most 0.12 V over its
+source and it passes under a microamp. The 1 ms ramp then gives 1.30 to 1.44 V at every corner
+(``signoff sim`` of ``rx_startup_1m`` with xmk1 added).
+
+The fast ramp fails first in ``rxbias``. Its mirror gates follow ``vcc`` through their own
+capacitance, which the 40 nA trickle start-up cannot pull down while ``vcc`` rises at
+0.26 V/us, so ``vbp`` and ``vbf`` appear only when the ramp ends. Until then the amplifier has
+no tail current and ``laol`` no bias current, and stage 1's collectors sit at ``vcc`` whatever
+``laol``'s integrator does. With xmk1 the 10 us ramp still reaches 2.40 to 2.58 V. Three
+attempts (``records/rx_startup_10u/``) took it to 1.45 to 1.86 V with the bias pulled towards
+``vcc`` through resistors, which broke operating points elsewhere, and to 1.41 to 1.71 V with
+``rxbias`` started during the ramp as well. The row stays in ``signoff/pending``.

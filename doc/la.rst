@@ -402,6 +402,22 @@ Measured at tt in the clean-clone CI run of revision 307d0c9: ``la_tran`` reads 
 The first cut read 29.0 mW; the 30 mW row was passed at 30.11 mW until stage 3's tails went
 from 2 x 1.15 to 2 x 1.05 mA.
 
+Power-up
+--------
+
+During a slow supply ramp the loop holds the bias at ``vcc``, since the tail sits below its
+0.35 V. Stage 1 still needs the bias, a follower's Vbe and its own Vbe stacked, about 1.9 V of
+supply when cold, and below that its tail would pull the tail node to ground while the
+level-drop source held ``top1``, and so the taps, at ``vcc``. xmk1, an sg13_lv nmos from
+``top1`` to the tail node with its gate on ``vbp``, carries the tail current from ``top1`` in
+that state, so ``top1`` keeps its drop. In operation the tail node sits 0.35 V up, xmk1's gate
+is at most 0.12 V over its source and it passes under a microamp.
+
+``rx_startup_1m`` ramps ``vcc`` and ``vdd`` from 0 V in 1 ms and reads every HBT of rx at
+2.625 V: 1.30 to 1.44 V over the corners (``signoff sim`` on the netlists of this revision).
+A 10 us ramp still passes 1.5 V, because ``rxbias`` starts only when such a ramp ends and the
+amplifier has no bias until then (open items).
+
 Ports
 -----
 
@@ -652,6 +668,12 @@ The operating points of the whole receiver converge only with gmin stepping, and
 converge has moved with small changes to any netlist. Each rx bench carries the ngspice options
 under which all its corners and samples converged in the runs above; any change to ``la``,
 ``laol`` or ``rxbias`` must rerun every rx bench at every corner (``doc/failures.rst``).
+
+A supply ramp of 10 us takes stage 1 to 2.40 to 2.58 V for a few microseconds
+(``rx_startup_10u``). ``rxbias``'s trickle start-ups cannot pull its mirror gates down while
+``vcc`` rises that fast, so its lines appear only when the ramp ends; three attempts are in
+``records/rx_startup_10u/``, and the best reached 1.41 to 1.71 V with ``rxbias`` started during
+the ramp.
 
 ngspice's AC analysis gives self-heating the wrong sign, so the small-signal benches run the
 amplifier without it. rxfe's own ``ac`` bench does not, and its low-frequency rows carry the
