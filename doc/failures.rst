@@ -518,3 +518,14 @@ no tail current and ``laol`` no bias current, and stage 1's collectors sit at ``
 attempts (``records/rx_startup_10u/``) took it to 1.45 to 1.86 V with the bias pulled towards
 ``vcc`` through resistors, which broke operating points elsewhere, and to 1.41 to 1.71 V with
 ``rxbias`` started during the ramp as well. The row stays in ``signoff/pending``.
+
+Supply ramp of rxfe not stated
+------------------------------
+
+rxfe keeps its HBTs under 1.5 V through a power-up only if ``vcc`` rises slowly enough, and no
+document said so. ptat's ``vbt`` comes up about 1.1 us into a ramp, and until then the
+post-amplifier's tails carry nothing while ``vcc`` is already up. With ``vcc`` from 0 V in
+1 us at 2.625 V the pair transistors reach 1.56 to 1.74 V over the corners, and with 10 us at
+most 1.22 V (scratch runs of rxfe alone from rest, extracted cells, on revision e16c0be). The
+datasheet's operating conditions and the README now ask for a rise from 0 V of at least
+10 us.

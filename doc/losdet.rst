@@ -233,7 +233,9 @@ Open items
   higher than a mean at th = 00 alone would give.
 - Corners. At ss_hot the calibration PRBS7 reads 21 mV against 36 mV at tt and no code trips
   inside the ramp's 4 to 35 mV (``signoff sim signoff/rxfe.toml losdet --corner ss_hot``), so
-  the threshold and the reading do not track yet. The crossings and the drawing follow.
+  the threshold and the reading do not track yet. The crossings and the drawing follow; the
+  detector's limiting pair already passes the 1.5 V Vce limit under 1 mApp at 2.625 V at
+  -40 C.
 - The stand-in holds the amplifier's figures at tt, but the thresholds were not scaled to its
   gain, so they read about 0.4 dB high at rxfe's input (8.32 uApp at th = 01). The dark bench
   injects the amplifier's 0.5 mV target of residual offset, while its first cut leaves

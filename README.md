@@ -2,7 +2,7 @@
 
 rxfe takes a photodiode's current to a differential voltage for a 10 Gb/s link chip. It is
 designed for 60 dBohm and at least 7 GHz after extraction at every corner, from one 2.5 V
-supply (2.375 to 2.625 V), -40 to 85 C. The circuit is hand-written SPICE on the kit's
+supply (2.375 to 2.625 V) rising from 0 V in at least 10 us, -40 to 85 C. The circuit is hand-written SPICE on the kit's
 npn13G2, sg13_lv and sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. Its three blocks
 are drawn from the kit's PCells (the signal path as `core`, the offset loop as `ocl`, the bias
 as `ptat`) and placed in one macro, `rxfe`, with a LEF abstract, and every bench simulates

@@ -40,6 +40,7 @@ Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sou
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply vcc | 2.375 | 2.5 | 2.625 | V |
+| Supply rise time, 0 V to vcc | 10 | | | us |
 | Temperature | -40 | 27 | 85 | C |
 | Photodiode capacitance (with 25 ohm in series) | | 150 | | fF |
 | Load on each output | | 50 | | fF |
