@@ -4,8 +4,8 @@
 
 * references from the supply: cascodes 0.40*vcc, common mode 0.36*vcc, clamp 0.535*vcc
 * The common mode sits below the cascodes' bias, so that at 500 uA of photocurrent the
-* steering lines stay 0.25 V under the clamp and the steered halves out of triode at ff_hot,
-* while the sinks under the cascodes keep their drains.
+* steering lines stay more than 0.2 V under the clamp and the steered halves out of triode at
+* ff_hot, while the sinks under the cascodes keep their drains.
 xrtop vcc clampref gnd rhigh w=1u l=40.9u b=0 $ 58k, 20 uA divider
 xrmid clampref vref gnd rhigh w=1u l=11.8u b=0 $ 17k
 xrcm vref vcm gnd rhigh w=1u l=3.52u b=0 $ 5k

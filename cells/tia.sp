@@ -29,9 +29,10 @@ xrsa sa gnd gnd rppd w=4u l=38u
 xrsb sb gnd gnd rppd w=4u l=38u
 
 * steered half, gate from the offset loop
-* Two fingers keep the gate drive for the whole tail under 0.7 V at the slow corners, so
-* the loop still steers 500 uA with the tail out of triode.
-xmta in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11.4u
-xmtb in vsteer vtail gnd sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=3.4p pd=0.7u ps=11.4u
+* Its gm adds noise at the input, so it is no wider than 500 uA of steering needs at the slow
+* corners: there the signal side takes the whole tail with 0.78 V of gate drive, and the tail
+* keeps its drain above its saturation voltage.
+xmta in vsteer vtail gnd sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=0.7u ps=7.4u
+xmtb in vsteer vtail gnd sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=0.7u ps=7.4u
 
 .ends tia

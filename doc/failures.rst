@@ -481,16 +481,22 @@ brought the clamp into conduction just above, so that 550 uA already broke the l
 
 The tail is now an 8x copy (0.80 mA at tt, 0.62 mA at ss_cold), and the fixed sinks drop from
 a 10x to an 8x copy of the ``vbs`` reference, so each TIA input still sinks about 0.77 mA at
-dark and the TIA's operating point stays where it was. The steered halves have two fingers
-each, so the signal side carries the tail with 0.65 to 0.68 V of Vgs at the slow corners. The
-Gm stage's common-mode feedback takes its reference from a new tap at 0.36 vcc while its
-cascodes keep 0.40 vcc, so at 500 uA ``vsteerp`` stays at 1.00 V at ss_hot, 0.27 V under the
-clamp. Its output cascode still has only 0.09 V there, near the edge of saturation, and a
-lower common mode would starve the tail at ss_hot (0.30 V at dark against its 0.21 V
-saturation voltage). On revision 00df85b (``signoff sim`` of ``offset_500u`` and
-``prbs_500u`` on the extracted cells) the offset at 500 uA is -0.66 to +1.44 mV at 3 sigma
-over the five corners and DJ at most 2.9 ps. The fixed sinks' lower current and the steered
-halves' larger gm moved the input noise from 1.49 to 1.53 uA at tt.
+dark and the TIA's operating point stays where it was. The Gm stage's common-mode feedback
+takes its reference from a new tap at 0.36 vcc while its cascodes keep 0.40 vcc, so at 500 uA
+``vsteerp`` stays at 1.04 V at ss_hot, more than 0.2 V under the clamp, and the steered
+halves stay out of triode at ff_hot. The output cascode on ``vsteerp`` has only 0.06 V at
+ss_hot and 500 uA, under its saturation voltage, and a lower common mode would take the
+tail's drain (0.23 V at dark against its 0.21 V saturation voltage) into triode.
+
+The steered halves first got two fingers of 5 um, for less gate drive at 500 uA. Their gm
+raised the input noise from 1.49 to 1.53 uA at tt and the tap noise through the detector's
+gain stage to 5.88 mV, over the 5.8 mV that the dark bench injects (row ``los_dark_noise``,
+clean-clone CI run of revision e49fab4). Two fingers of 3 um bring them back to 1.48 uA and
+5.74 mV, and need 0.78 V of gate drive for the whole tail at ss_hot.
+
+``signoff sim`` of ``offset_500u`` and ``prbs_500u`` on the extracted cells of the present
+revision gives -0.59 to +1.65 mV at 3 sigma over the five corners at 500 uA (30 samples each,
+worst at ss_hot) and at most 3.3 ps of DJ.
 
 Amplifier HBTs over 1.5 V during power-up
 -----------------------------------------

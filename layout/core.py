@@ -83,7 +83,7 @@ def tia_array(core):
 
         # steered half: drain on strip 1, sources (vtail) on strips 0 and 2
         steer = x + 1.5
-        steer_gate = core.nmos(steer, Y_MOS, 5.0, 2)
+        steer_gate = core.nmos(steer, Y_MOS, 3.0, 2)
         core.strip_via(core.strip(steer, 1), Y_DRAIN)
         for k in (0, 2):
             core.strip_via(core.strip(steer, k), T_VTAIL, upper="m3")

@@ -14,8 +14,8 @@ module rxfe(in, outp, outn, vcc, gnd);
     parameter real q = 0.6 from (0:inf);
 
     // offset-cancellation loop
-    parameter real fl = 0.31e6 from (0:inf);
-    parameter real loopgain = 2000 from (0.5:inf);
+    parameter real fl = 0.25e6 from (0:inf);
+    parameter real loopgain = 1600 from (0.5:inf);
     parameter real vos = 0;
 
     // input-referred noise current density, A/sqrt(Hz)

@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-FOLDER = re.compile(r"^(?P<corner>" + "|".join(CORNERS) + r")(_vdd_[0-9.]+)?(_sample_[0-9]+)?$")
+# a corner, then any parameters that a row's "at" sets (vdd_2.625, vdd_logic_1.32), then a sample
+FOLDER = re.compile(r"^(?P<corner>" + "|".join(CORNERS) + r")(_[a-z][a-z_]*?_[0-9.]+)*(_sample_[0-9]+)?$")
 
 
 class TimesError(Exception):

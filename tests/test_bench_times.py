@@ -39,9 +39,11 @@ def test_a_command_bench_is_timed_by_its_command_log(tmp_path):
 def test_samples_and_supplies_count_as_runs_of_their_corner(tmp_path):
     make_run(tmp_path, "chain_overload", "ss_hot_vdd_2.625", 70.0)
     make_run(tmp_path, "chain", "tt_sample_3", 45.0)
+    make_run(tmp_path, "rx_startup_1m", "ss_cold_vdd_2.625_vdd_logic_1.32", 120.0)
     times = bench_times(tmp_path)
     assert times["chain_overload"] == [("ss_hot", 70.0)]
     assert times["chain"] == [("tt", 45.0)]
+    assert times["rx_startup_1m"] == [("ss_cold", 120.0)]
 
 
 def test_the_table_sums_run_seconds(tmp_path):
@@ -63,6 +65,12 @@ def test_a_run_without_its_log_fails(tmp_path):
 
 def test_a_folder_that_is_not_a_corner_fails(tmp_path):
     make_run(tmp_path, "chain", "typical", 40.0)
+    with pytest.raises(TimesError, match="not a corner"):
+        bench_times(tmp_path)
+
+
+def test_a_parameter_without_its_value_fails(tmp_path):
+    make_run(tmp_path, "chain", "tt_vdd_logic", 40.0)
     with pytest.raises(TimesError, match="not a corner"):
         bench_times(tmp_path)
 
