@@ -435,6 +435,14 @@ changes to a deck moved the failures around. Three causes were found:
 ``benches/rx_state.inc`` sets ptat's and rxbias's nodes to their intended state for every rx
 bench, and the small-signal benches run the amplifier without self-heating, as above.
 
+Each rx bench then carried its own shunt value, found by trial, and that stopped working:
+after the steered halves narrowed, ``la_ac``, ``la_noise``, ``la_droop`` and ``la_tran`` lost
+their operating points at one corner each, and every shunt from 1e9 to 1e10 tried on them
+lost a different corner. The limit of Newton iterations in each gmin step, 100 by default,
+was what ran out. With ``itl1=1000`` in ``[spice] options`` the four converged at every
+corner with their shunts unchanged, ``la_ac`` and ``chain`` on their ten mismatch samples too
+(scratch runs of revision 7c1fc49 with the option added).
+
 Tap offset: three attempts
 --------------------------
 

@@ -664,10 +664,11 @@ stage 2's offset and the loop's own; three attempts and their figures are in
 Under 1 mApp at ss_hot the mute's fixed sink falls to 0.18 V across it, under the 0.2 V row,
 because its hv cascode is narrow; a wider cascode is the fix.
 
-The operating points of the whole receiver converge only with gmin stepping, and which corners
-converge has moved with small changes to any netlist. Each rx bench carries the ngspice options
-under which all its corners and samples converged in the runs above; any change to ``la``,
-``laol`` or ``rxbias`` must rerun every rx bench at every corner (``doc/failures.rst``).
+The operating points of the whole receiver converge only with gmin stepping. Each rx bench
+carries a shunt from every node, and every run gets 1000 Newton iterations in each gmin step;
+with the default 100, which corners converged moved with small changes to any netlist. Any
+change to ``la``, ``laol`` or ``rxbias`` must still rerun every rx bench at every corner
+(``doc/failures.rst``).
 
 A supply ramp of 10 us takes stage 1 to 2.40 to 2.58 V for a few microseconds
 (``rx_startup_10u``). ``rxbias``'s trickle start-ups cannot pull its mirror gates down while
