@@ -290,4 +290,5 @@ run that covers it now.
        collectors follow vcc during a slow power-up: 1.69 V.
      - serious
      - xmk1 carries stage 1's tail from top1 in that state.
-     - Row ``rx_startup_vce_1m``; the 10 us ramp is listed in ``signoff/pending``.
+     - Row ``rx_startup_vce_1m``; the 10 us ramp, and at -40 C a 100 us one, are listed in
+       ``signoff/pending``.

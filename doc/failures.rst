@@ -533,6 +533,14 @@ attempts (``records/rx_startup_10u/``) took it to 1.45 to 1.86 V with the bias p
 ``vcc`` through resistors, which broke operating points elsewhere, and to 1.41 to 1.71 V with
 ``rxbias`` started during the ramp as well. The row stays in ``signoff/pending``.
 
+The two benches run only the ends of the range of rise times, and a ramp in between was
+missed: at -40 C a ramp of 100 us passes 1.5 V as well, on ``la``'s input followers. When cold
+``rxbias`` starts only late in the ramp. The followers' tails then switch on while ``laol``'s
+bias lines, whose current also comes from ``rxbias``, still lag, so the followers' bases sit
+under a cold Vbe, their emitters are pulled to ground and their collectors sit at ``vcc``. No
+bench of the project runs that ramp yet, so no figure is given here; it stands in
+``signoff/pending`` beside the 10 us row, and the README and ``doc/la.rst`` name it.
+
 Supply ramp of rxfe not stated
 ------------------------------
 

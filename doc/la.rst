@@ -415,8 +415,12 @@ is at most 0.12 V over its source and it passes under a microamp.
 
 ``rx_startup_1m`` ramps ``vcc`` and ``vdd`` from 0 V in 1 ms and reads every HBT of rx at
 2.625 V: 1.30 to 1.44 V over the corners (``signoff sim`` on the netlists of this revision).
-A 10 us ramp still passes 1.5 V, because ``rxbias`` starts only when such a ramp ends and the
-amplifier has no bias until then (open items).
+A rise in 10 us does not yet keep them under 1.5 V, nor at -40 C one in 100 us (open items).
+In a 10 us ramp ``rxbias`` starts only when the ramp ends, and the amplifier has no bias until
+then. In a cold 100 us ramp ``rxbias`` starts late in the ramp, and the input followers' tails
+switch on while ``laol``'s bias lines, whose current also comes from ``rxbias``, still lag: the
+followers' bases sit under a cold Vbe, their emitters are pulled to ground and their
+collectors sit at ``vcc``.
 
 Ports
 -----
@@ -674,7 +678,9 @@ A supply ramp of 10 us takes stage 1 to 2.40 to 2.58 V for a few microseconds
 (``rx_startup_10u``). ``rxbias``'s trickle start-ups cannot pull its mirror gates down while
 ``vcc`` rises that fast, so its lines appear only when the ramp ends; three attempts are in
 ``records/rx_startup_10u/``, and the best reached 1.41 to 1.71 V with ``rxbias`` started during
-the ramp.
+the ramp. Nor at -40 C does a ramp of 100 us hold: ``la``'s input followers pass 1.5 V, as the
+Power-up section describes. ``rx_startup_10u`` and ``rx_startup_1m`` run only the two ends of
+the range, and no bench runs a ramp in between yet.
 
 ngspice's AC analysis gives self-heating the wrong sign, so the small-signal benches run the
 amplifier without it. rxfe's own ``ac`` bench does not, and its low-frequency rows carry the

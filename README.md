@@ -172,9 +172,9 @@ Python module, the IHP SG13G2 kit under `PDK_ROOT` and `signoff`:
 `signoff` is the project's sign-off command, and the project needs it. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the
 verdict is SIGNOFF OPEN. The list holds the amplifier's tap offset and one tail under
-overload at ss_hot, rx's HBTs during a 10 us supply ramp, the detector's dark margin, the
-logic's flow rows, and the parts of rx not built yet (the detector's corners, the layout and
-the model), so `signoff/rxfe.toml` ends in SIGNOFF OPEN. The configurations of the drawn cells and of the macro end in SIGNOFF PASS on
+overload at ss_hot, rx's HBTs during a 10 us supply ramp and, at -40 C, a 100 us one, the
+detector's dark margin, the logic's flow rows, and the parts of rx not built yet (the
+detector's corners, the layout and the model), so `signoff/rxfe.toml` ends in SIGNOFF OPEN. The configurations of the drawn cells and of the macro end in SIGNOFF PASS on
 the run that the results table names. `.ci/run` runs `make check`. On a clean clone of
 revision 307d0c9 it took 923 s on this 8-core machine with nothing else running, pip installs
 included; the rx section gives each bench's run-seconds from that run.
@@ -395,9 +395,13 @@ compares the average with a threshold that `th1 th0` sets (00 to 11, 3 dB apart,
 that `tsel` sets, and with `sq_en` its `sq` mutes the amplifier while `los` is high.
 
 A supply rising from 0 V in 1 ms keeps every HBT of rx under 1.5 V at every corner
-(`rx_startup_1m`). A rise in 10 us does not yet: `rxbias` starts only when such a ramp ends,
-and until then the amplifier has no bias and stage 1's collectors sit at `vcc`
-(`rx_startup_10u`, `doc/la.rst`, `signoff/pending`).
+(`rx_startup_1m`). A rise in 10 us does not yet, nor at -40 C one in 100 us. In a 10 us
+ramp `rxbias` starts only when the ramp ends, and until then the amplifier has no bias and
+stage 1's collectors sit at `vcc` (`rx_startup_10u`). In a cold 100 us ramp `rxbias` starts
+late in the ramp; the input followers' tails switch on while `laol`'s bias lines, whose
+current also comes from `rxbias`, still lag, so the followers' emitters are pulled to ground
+and their collectors sit at `vcc` (`doc/la.rst`, `signoff/pending`). No bench runs that ramp
+yet.
 
 ngspice's AC analysis gives the HBTs' self-heating the opposite sign to its own DC and
 transient solutions (`tests/test_thermal_ac.py`), so the amplifier's small-signal benches run
@@ -481,9 +485,9 @@ lost a corner or a sample.
 | all | 229 | | | 5960 |
 
 What is not met or not built yet stands in `signoff/pending` with its figure: the amplifier's
-tap offset and one tail under overload at ss_hot, rx's HBTs during a 10 us supply ramp, the
-detector's dark margin on mismatch samples, the detector and LOS at the
-corners other than tt, the new blocks' layout, the model's amplifier and detector, and the
+tap offset and one tail under overload at ss_hot, rx's HBTs during a 10 us supply ramp and,
+at -40 C, a 100 us one, the detector's dark margin on mismatch samples, the detector and LOS
+at the corners other than tt, the new blocks' layout, the model's amplifier and detector, and the
 logic's OpenROAD flow.
 
 ## Loss-of-signal logic
