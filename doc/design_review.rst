@@ -271,7 +271,8 @@ run that covers it now.
      - Each PRBS transient judges one whole period after a short history of the pattern,
        saves only the vectors its figures use and runs no separate operating point; the dark
        case runs 50 ns of noise; the README's bench table gives each bench's run-seconds.
-     - Clean-clone CI run of revision 307d0c9: 923 s, 5,960 run-seconds, the longest run at ss_hot 101 s (README, rx section).
+     - Clean-clone CI run of revision cb7893a: 1592 s, over the 25-minute budget, 10,206
+       run-seconds, the longest run at ss_hot 172 s (README, rx section).
    * - R32
      - One milliwatt of power headroom: a bias cell, a follower or a replica could pass the
        30 mW row, and a part on ``vcc`` is read by no row.
@@ -284,7 +285,8 @@ run that covers it now.
        21 ps of DJ.
      - serious
      - An 8x tail, two-finger steered halves, common mode at 0.36 vcc.
-     - Rows ``offset_500u``, ``dj_500u``, ``function_500u``, five corners.
+     - Rows ``offset_500u``, ``dj_500u``, ``function_500u``, five corners; clean-clone CI run
+       of revision cb7893a: at most 1.65 mV and 3.3 ps.
    * - S4
      - Below about 1.9 V when cold, stage 1 cannot lift its emitters off its tail, so its
        collectors follow vcc during a slow power-up: 1.69 V.

@@ -502,9 +502,9 @@ gain stage to 5.88 mV, over the 5.8 mV that the dark bench injects (row ``los_da
 clean-clone CI run of revision e49fab4). Two fingers of 3 um bring them back to 1.48 uA and
 5.74 mV, and need 0.78 V of gate drive for the whole tail at ss_hot.
 
-``signoff sim`` of ``offset_500u`` and ``prbs_500u`` on the extracted cells of the present
-revision gives -0.59 to +1.65 mV at 3 sigma over the five corners at 500 uA (30 samples each,
-worst at ss_hot) and at most 3.3 ps of DJ.
+The clean-clone CI run of revision cb7893a gives -0.59 to +1.65 mV at 3 sigma over the five
+corners at 500 uA (``offset_500u`` on the extracted cells, 30 samples each, +1.65 mV at
+ss_hot) and at most 3.3 ps of DJ (``prbs_500u``, ss_hot) with no bit errors.
 
 Amplifier HBTs over 1.5 V during power-up
 -----------------------------------------

@@ -414,7 +414,8 @@ that state, so ``top1`` keeps its drop. In operation the tail node sits 0.35 V u
 is at most 0.12 V over its source and it passes under a microamp.
 
 ``rx_startup_1m`` ramps ``vcc`` and ``vdd`` from 0 V in 1 ms and reads every HBT of rx at
-2.625 V: 1.30 to 1.44 V over the corners (``signoff sim`` on the netlists of this revision).
+2.625 V: 1.30 to 1.44 V over the corners, the highest at ss_cold (clean-clone CI run of
+revision cb7893a).
 A rise in 10 us does not yet keep them under 1.5 V, nor at -40 C one in 100 us (open items).
 In a 10 us ramp ``rxbias`` starts only when the ramp ends, and the amplifier has no bias until
 then. In a cold 100 us ramp ``rxbias`` starts late in the ramp, and the input followers' tails

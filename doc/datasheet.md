@@ -3,7 +3,7 @@
 # rxfe datasheet
 
 rxfe is a 10 Gb/s optical receiver front end on IHP SG13G2. It takes a photodiode's current
-to a differential voltage with 62.45 dBohm of transimpedance and 12.83 GHz of bandwidth at the
+to a differential voltage with 62.45 dBohm of transimpedance and 13.03 GHz of bandwidth at the
 typical corner, from one 2.5 V supply, -40 to 85 C. A shunt-feedback npn TIA and its replica
 feed a degenerated post-amplifier with split tails. A Gm-C loop cancels the offset and the
 mean photocurrent through steered sinks at the TIA inputs, and a self-biased PTAT cell with
@@ -11,7 +11,7 @@ start-up biases every block. All three blocks are drawn (the signal path as `cor
 offset loop as `ocl`, the bias as `ptat`) and placed in one macro, and the figures below come
 from their extracted netlists.
 
-Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision 307d0c9, verdict OPEN, unless it says otherwise.
+Every figure and plot here comes from `signoff run signoff/rxfe.toml` on the sources of revision cb7893a, verdict OPEN, unless it says otherwise.
 
 ## Block diagram
 
@@ -61,19 +61,19 @@ read from each run's netlist.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Differential transimpedance at 100 MHz | at least 60 | 62.45 |  |  |  |  | dBohm | extracted core, ocl, ptat | met |
-| -3 dB bandwidth of the differential transimpedance | at least 7 | 12.83 | 12.01 | 9.666 | 16.80 | 13.94 | GHz | extracted core, ocl, ptat | met |
-| Largest HBT collector-emitter voltage, operating point and 20 uApp PRBS7, at 2.625 V | at most 1.5 | 1.187 | 1.175 | 1.212 | 1.159 | 1.192 | V | extracted core, ocl, ptat | met |
-| Input-referred noise current: output noise to 7 GHz over midband transimpedance | at most 2 | 1.486 |  |  |  |  | uA | extracted core, ocl, ptat | met |
-| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.3812 | 0.3753 | 0.1338 | 0.2359 | 0.2962 | ps | extracted core, ocl, ptat | met |
-| Differential output offset after cancellation, untrimmed, mean +- 3 sigma | -3 to 3 | -0.8381 / 0.7754 |  |  |  |  | mV | extracted core, ocl, ptat | met |
-| Supply power | at most 40 | 36.07 |  |  |  |  | mW | extracted core, ocl, ptat | met |
+| -3 dB bandwidth of the differential transimpedance | at least 7 | 13.03 | 12.18 | 9.880 | 16.99 | 14.22 | GHz | extracted core, ocl, ptat | met |
+| Largest HBT collector-emitter voltage, operating point and 20 uApp PRBS7, at 2.625 V | at most 1.5 | 1.180 | 1.168 | 1.202 | 1.154 | 1.186 | V | extracted core, ocl, ptat | met |
+| Input-referred noise current: output noise to 7 GHz over midband transimpedance | at most 2 | 1.480 |  |  |  |  | uA | extracted core, ocl, ptat | met |
+| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp, no device noise | at most 12 | 0.3718 | 0.3704 | 0.1892 | 0.2387 | 0.2770 | ps | extracted core, ocl, ptat | met |
+| Differential output offset after cancellation, untrimmed, mean +- 3 sigma | -3 to 3 | -0.9009 / 0.8796 |  |  |  |  | mV | extracted core, ocl, ptat | met |
+| Supply power | at most 40 | 36.14 |  |  |  |  | mW | extracted core, ocl, ptat | met |
 | Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre, typical corner | at most 0 | 0 |  |  |  |  |  | extracted core, ocl, ptat | met |
 | Bit errors of a 10 Gb/s PRBS7 at 20 uApp, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat | met |
-| Peaking of the TIA output over its 100 MHz value (2 dB is about 47 degrees of phase margin in a two-pole loop) | at most 2 | 0.1275 | 0.1280 | 0.08856 | 0.1637 | 0.1167 | dB | extracted core, ocl, ptat | met |
-| Peaking of the differential response near the offset loop's low corner, over its midband value | at most 1 | 0.07665 | 0.000 | 0.09129 | 0.01351 | 0.1179 | dB | extracted core, ocl, ptat | met |
+| Peaking of the TIA output over its 100 MHz value (2 dB is about 47 degrees of phase margin in a two-pole loop) | at most 2 | 0.1554 | 0.1547 | 0.1008 | 0.2011 | 0.1408 | dB | extracted core, ocl, ptat | met |
+| Peaking of the differential response near the offset loop's low corner, over its midband value | at most 1 | 0.1478 | 0.01220 | 0.1348 | 0.1301 | 0.2215 | dB | extracted core, ocl, ptat | met |
 | PTAT current after a slow 0 to VCC ramp from rest, over its value at the intended operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | extracted ptat | met |
-| Bandwidth of the Verilog-A model against the transistors, as a percentage error | at most 10 | 0.4833 |  |  |  |  | % | model against extracted core, ocl, ptat | met |
-| Bandwidth that budget-check predicts against the extracted simulation, as a percentage error | at most 10 | 1.187 |  |  |  |  | % | extracted core, ocl, ptat | met |
+| Bandwidth of the Verilog-A model against the transistors, as a percentage error | at most 10 | 0.5662 |  |  |  |  | % | model against extracted core, ocl, ptat | met |
+| Bandwidth that budget-check predicts against the extracted simulation, as a percentage error | at most 10 | 1.044 |  |  |  |  | % | extracted core, ocl, ptat | met |
 | Failures of the loss-of-signal logic's self-checking bench around a model of the detector | at most 0 | 0 |  |  |  |  |  | RTL in Icarus | met |
 | Outputs of the loss-of-signal logic left unknown after reset, Icarus | at most 0 | 0 |  |  |  |  |  | RTL in Icarus | met |
 | Worst setup slack of the routed logic at the slow corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
@@ -81,53 +81,58 @@ read from each run's netlist.
 | Worst setup slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
 | Worst hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  |  |  |  |  | ns |  | not measured |
 | Violations of the routed logic: routing DRC, unrouted nets, antenna, and the kit's DRC on its GDS | at most 0 |  |  |  |  |  |  |  | not measured |
-| -3 dB bandwidth, typical corner (stretch) | at least 9 | 12.83 |  |  |  |  | GHz | extracted core, ocl, ptat | met (stretch) |
-| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.755 | 2.372 | 6.686 | 0.5902 | 1.131 | ps | extracted core, ocl, ptat | met (stretch) |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.438 |  |  |  |  | ps | extracted core, ocl, ptat | met |
-| Differential output offset after cancellation, untrimmed, mean +- 3 sigma, slow hot and fast cold | -3 to 3 |  |  | -0.6723 / 0.7480 | -0.6996 / 0.7495 |  | mV | extracted core, ocl, ptat | met |
-| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.300 | 1.291 |  | ps | extracted core, ocl, ptat | met |
-| Largest HBT collector-emitter voltage under 1 mApp PRBS7 overload, at 2.625 V | at most 1.5 | 1.388 | 1.443 | 1.371 | 1.403 | 1.313 | V | extracted core, ocl, ptat | met |
-| Low corner of the offset-cancellation loop | at most 1 | 0.2012 | 0.1375 | 0.1102 | 0.3741 | 0.2511 | MHz | extracted core, ocl, ptat | met |
-| Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 8.132 |  |  |  |  | % | extracted core, ocl, ptat | met |
-| Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 87.40 | 87.86 | 88.52 | 85.58 | 87.54 | deg | extracted core, ocl, ptat | met |
+| -3 dB bandwidth, typical corner (stretch) | at least 9 | 13.03 |  |  |  |  | GHz | extracted core, ocl, ptat | met (stretch) |
+| Deterministic jitter, 10 Gb/s PRBS7 at 1 mApp overload (stretch) | at most 20 | 1.715 | 2.446 | 6.149 | 0.6191 | 1.134 | ps | extracted core, ocl, ptat | met (stretch) |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed | at most 12 | 1.670 |  |  |  |  | ps | extracted core, ocl, ptat | met |
+| Differential output offset after cancellation, untrimmed, mean +- 3 sigma, slow hot and fast cold | -3 to 3 |  |  | -0.7602 / 0.8450 | -0.7051 / 0.7740 |  | mV | extracted core, ocl, ptat | met |
+| Deterministic jitter at 20 uApp with mismatch, untrimmed, slow hot and fast cold | at most 12 |  |  | 1.507 | 1.498 |  | ps | extracted core, ocl, ptat | met |
+| Differential output offset after cancellation at 500 uA of mean photocurrent, untrimmed, mean +- 3 sigma | -3 to 3 | -0.4573 / 1.316 | -0.4078 / 1.355 | -0.1891 / 1.647 | -0.5928 / 1.147 | -0.4073 / 1.421 | mV | extracted core, ocl, ptat | met |
+| Deterministic jitter, 10 Gb/s PRBS7 at 20 uApp on 500 uA of mean photocurrent | at most 12 | 1.845 | 2.369 | 3.307 | 1.007 | 1.669 | ps | extracted core, ocl, ptat | met |
+| Bit errors of a 10 Gb/s PRBS7 at 20 uApp on 500 uA of mean photocurrent, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat | met |
+| Largest HBT collector-emitter voltage under 1 mApp PRBS7 overload, at 2.625 V | at most 1.5 | 1.400 | 1.455 | 1.386 | 1.412 | 1.324 | V | extracted core, ocl, ptat | met |
+| Low corner of the offset-cancellation loop | at most 1 | 0.2452 | 0.1660 | 0.1347 | 0.4512 | 0.3139 | MHz | extracted core, ocl, ptat | met |
+| Predicted bandwidth change against the simulated one, over the budgeted 15 % loss | at most 50 | 7.154 |  |  |  |  | % | extracted core, ocl, ptat | met |
+| Phase margin of the offset-cancellation loop, opened at the steering wire | at least 60 | 86.78 | 87.38 | 88.13 | 84.56 | 86.68 | deg | extracted core, ocl, ptat | met |
 | Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe | at least 30 | 33.03 |  |  |  |  | dB | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | Small-signal gain of the limiting amplifier at 100 MHz, driven from rxfe, at every corner | at least 26 | 33.03 | 31.02 | 29.59 | 37.32 | 34.78 | dB | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Differential offset at the tap at the operating point with sq high: the offset loop stays closed while the output is muted | at most 10 | 6.028e-06 | 7.421e-06 | 9.478e-06 | 5.816e-06 | 6.772e-06 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential offset at the tap at the operating point with sq high: the offset loop stays closed while the output is muted | at most 10 | 6.671e-06 | 8.257e-06 | 1.033e-05 | 4.868e-06 | 5.443e-06 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | -3 dB bandwidth of the limiting amplifier, searched upward from 100 MHz | at least 12 | 14.82 | 13.41 | 12.46 | 17.90 | 16.62 | GHz | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | Input capacitance of the limiting amplifier per side at 1 GHz, coupling capacitor's plates and wire included | at most 35 | 22.87 | 22.98 | 23.62 | 22.52 | 22.74 | fF | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | Least drain voltage of the limiting amplifier's tail current sources | at least 0.3 | 0.3754 | 0.3389 | 0.3537 | 0.3949 | 0.4014 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Input-referred noise of the limiting amplifier: output noise to 7 GHz over midband gain | at most 0.6 | 0.4088 | 0.4026 | 0.5563 | 0.3056 | 0.3974 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Differential offset at the limiting amplifier's tap after its offset loop, mean +- 3 sigma | -0.5 to 0.5 | -13.33 / 19.15 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
-| Low corner of the limiting amplifier with its offset loop, searched downward from 100 MHz | at most 1 | 0.3800 | 0.2655 | 0.4466 | 0.3546 | 0.5133 | MHz | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Phase margin of the limiting amplifier's offset loop, opened at the bias wires, with 3 dB of loop gain added for the electrothermal gain that the AC analysis cannot show | at least 60 | 76.59 | 77.13 | 85.33 | 63.52 | 74.97 | deg | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Largest HBT collector-emitter voltage of the limiting amplifier, operating point and 1 mApp PRBS7, at 2.625 V | at most 1.5 | 1.420 | 1.447 | 1.402 | 1.428 | 1.393 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Least drain voltage of the limiting amplifier's tails and output cascode under 1 mApp PRBS7 | at least 0.2 | 0.2814 | 0.2349 | 0.1775 | 0.3783 | 0.3531 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
-| Droop at the limiting amplifier's tap over seven bit times after a 10 uA step, rxfe's loop and the amplifier's together | at most 0.5 | 0.01537 | 0.3372 | 0.3426 | 0.1875 | 0.4173 | % | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
-| Differential output of the limiting amplifier with sq high under 1 mApp PRBS7, highest value | at most -200 | -243.4 | -228.3 | -223.0 | -271.0 | -254.9 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Input-referred noise of the limiting amplifier: output noise to 7 GHz over midband gain | at most 0.6 | 0.4088 | 0.4026 | 0.5563 | 0.3056 | 0.3975 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential offset at the limiting amplifier's tap after its offset loop, mean +- 3 sigma | -0.5 to 0.5 | -17.24 / 14.70 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
+| Low corner of the limiting amplifier with its offset loop, searched downward from 100 MHz | at most 1 | 0.3800 | 0.2655 | 0.4465 | 0.3546 | 0.5133 | MHz | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Phase margin of the limiting amplifier's offset loop, opened at the bias wires, with 3 dB of loop gain added for the electrothermal gain that the AC analysis cannot show | at least 60 | 76.59 | 77.13 | 85.34 | 63.52 | 74.98 | deg | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Largest HBT collector-emitter voltage of the limiting amplifier, operating point and 1 mApp PRBS7, at 2.625 V | at most 1.5 | 1.420 | 1.446 | 1.404 | 1.432 | 1.391 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Least drain voltage of the limiting amplifier's tails and output cascode under 1 mApp PRBS7 | at least 0.2 | 0.2725 | 0.2256 | 0.1736 | 0.3818 | 0.3449 | V | extracted core, ocl, ptat; rxbias, la, laol schematic | missed |
+| Droop at the limiting amplifier's tap over seven bit times after a 10 uA step, rxfe's loop and the amplifier's together | at most 0.5 | 0.07851 | 0.2475 | 0.1672 | 0.1552 | 0.4934 | % | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
+| Differential output of the limiting amplifier with sq high under 1 mApp PRBS7, highest value | at most -200 | -238.1 | -224.4 | -217.6 | -267.0 | -248.1 | mV | extracted core, ocl, ptat; rxbias, la, laol schematic | met |
 | LOS assert level at th = 01, PRBS7 at rxfe's input, 8 uApp within 1 dB | 7.13 to 8.98 | 8.315 |  |  |  |  | uApp | extracted ptat; losdet schematic | met |
 | Smallest step between the assert levels of neighbouring codes | at least 2.5 | 2.909 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Largest step between the assert levels of neighbouring codes | at most 3.5 | 3.280 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Smallest LOS hysteresis over the four codes, deassert over assert amplitude | at least 2 | 3.017 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Largest LOS hysteresis over the four codes, deassert over assert amplitude | at most 4 | 3.191 |  |  |  |  | dB | extracted ptat; losdet schematic | met |
 | Detector's load on each tap of the limiting amplifier, at 5 GHz | at most 10 | 6.908 |  |  |  |  | fF | extracted ptat; losdet schematic | met |
-| Tap noise through the detector's gain stage, referred to the tap, at most what the dark bench injects | at most 5.8 | 5.760 |  |  |  |  | mV | extracted core, ocl, ptat; losdet schematic | met |
+| Tap noise through the detector's gain stage, referred to the tap, at most what the dark bench injects | at most 5.8 | 5.737 |  |  |  |  | mV | extracted core, ocl, ptat; losdet schematic | met |
 | Dark reading, offset and noise together, below the th = 00 assert level | at least 6 | 4.866 |  |  |  |  | dB | extracted ptat; losdet schematic | missed |
 | det high at any code in the dark, offset and noise together | at most 0 | 0 |  |  |  |  |  | extracted ptat; losdet schematic | met |
 | Detector settling to within 5 % of an amplitude step, up or down | at most 1000 | 74.25 |  |  |  |  | ns | extracted ptat; losdet schematic | met |
 | Bit errors at dout of a 10 Gb/s PRBS7 at 20 uApp through rxfe and the limiting amplifier, sampled at the eye centre | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
 | Bit errors at dout of a 10 Gb/s PRBS7 at 1 mApp through rxfe and the limiting amplifier | at most 0 | 0 | 0 | 0 | 0 | 0 |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 20 uApp, no device noise | at most 12 | 0.6011 | 1.080 | 1.383 | 0.9576 | 0.4846 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 1 mApp | at most 20 | 6.398 | 7.045 | 3.132 | 5.552 | 5.029 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Deterministic jitter at dout, PRBS7 at 20 uApp, with mismatch | at most 12 | 4.410 |  |  |  |  | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Differential peak-to-peak swing at dout, PRBS7 at 20 uApp | 400 to 800 | 571.8 | 519.0 | 530.4 | 618.9 | 610.0 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Differential peak-to-peak swing at dout, PRBS7 at 1 mApp | 400 to 800 | 563.5 | 507.1 | 526.9 | 603.7 | 603.7 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Largest HBT collector-emitter voltage of rxfe and the limiting amplifier, PRBS7 at 1 mApp, at 2.625 V | at most 1.5 | 1.431 | 1.457 | 1.412 | 1.438 | 1.423 | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, no device noise | at most 12 | 0.5694 | 1.034 | 1.247 | 0.9548 | 0.4546 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 1 mApp | at most 20 | 7.140 | 8.577 | 2.018 | 6.263 | 5.503 | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Deterministic jitter at dout, PRBS7 at 20 uApp, with mismatch | at most 12 | 6.318 |  |  |  |  | ps | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 20 uApp | 400 to 800 | 571.3 | 518.8 | 529.9 | 618.6 | 609.6 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Differential peak-to-peak swing at dout, PRBS7 at 1 mApp | 400 to 800 | 561.0 | 502.9 | 530.4 | 597.0 | 612.0 | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Largest HBT collector-emitter voltage of rxfe and the limiting amplifier, PRBS7 at 1 mApp, at 2.625 V | at most 1.5 | 1.431 | 1.458 | 1.419 | 1.433 | 1.409 | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
 | Power of la, laol and losdet on both supplies, averaged over a PRBS7 transient at 20 uApp | at most 30 | 29.53 |  |  |  |  | mW | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Largest HBT collector-emitter voltage of rx while vcc and vdd rise from 0 V in 10 us, and 40 us after, at 2.625 V and 1.32 V | at most 1.5 | 2.542 | 2.578 | 2.528 | 2.436 | 2.405 | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | missed |
+| Largest HBT collector-emitter voltage of rx while vcc and vdd rise from 0 V in 1 ms, and 40 us after, at 2.625 V and 1.32 V | at most 1.5 | 1.297 | 1.436 | 1.335 | 1.333 | 1.362 | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
 | los before the drop, after 65 ns of PRBS7 at 16 uApp, code 01 and tsel = 00 | at most 0.1 | 0.000 |  |  |  |  | V | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Clock cycles from det's fall to los's rise at tsel = 00: four counted, two in the synchroniser, and one more edge that the run through the bridges shows | 5 to 7 | 5.525 |  |  |  |  |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Clock cycles from det's fall to los's rise at tsel = 00: four counted, two in the synchroniser, and one more edge that the run through the bridges shows | 5 to 7 | 5.541 |  |  |  |  |  | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
 | LOS time with tsel = 11 at 156.25 MHz: the detector's delay after a drop to 7 uApp plus 8194 clock cycles | at most 100 | 52.50 |  |  |  |  | us | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Highest dout_p - dout_n with sq_en high and los asserted | at most -200 | -280.4 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
-| Peak-to-peak of dout_p - dout_n with sq_en high and los asserted, under 7 uApp of PRBS7 | at most 10 | 6.249 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Highest dout_p - dout_n with sq_en high and los asserted | at most -200 | -280.5 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
+| Peak-to-peak of dout_p - dout_n with sq_en high and los asserted, under 7 uApp of PRBS7 | at most 10 | 6.152 |  |  |  |  | mV | extracted core, ocl, ptat; rxbias, la, laol, losdet schematic | met |
 | rxbias PTAT current after a slow 0 to VCC ramp from rest, over its value at the operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | schematic | met |
 | rxbias flat current after a slow 0 to VCC ramp from rest, over its value at the operating point | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |  | schematic | met |
 | rxbias PTAT current against 16 VT ln 8 over its rppd resistor, at this corner and temperature | 0.95 to 1.05 | 1.008 | 0.9721 | 0.9957 | 1.021 | 1.032 |  | schematic | met |
@@ -142,7 +147,7 @@ read from each run's netlist.
 ![eye at 20 uApp, tt and ss_hot](datasheet_eye.png)
 
 The input-referred noise density is the output noise density of the `noise` bench over the
-transimpedance of the `ac` bench at each frequency, both at tt. It is 14.4 pA/sqrt(Hz) at
+transimpedance of the `ac` bench at each frequency, both at tt. It is 14.6 pA/sqrt(Hz) at
 100 MHz. It rises above a few GHz, where the input capacitance turns the TIA's voltage noise
 into current, and below 1 MHz, where the offset loop takes the transimpedance away.
 
@@ -159,30 +164,30 @@ fitted with.
 | Figure | Extracted cells | Model | Unit |
 |---|---|---|---|
 | Midband transimpedance | 62.45 | 62.45 | dBohm |
-| -3 dB bandwidth | 12.83 | 12.77 | GHz |
-| Offset loop's low corner | 0.2012 | 0.2018 | MHz |
-| Offset loop's drop at 10 Hz (1 + T0) | 62.72 | 62.70 | dB |
-| Output offset at 10 uA | 0.009671 | 0.009671 | mV |
-| Input-referred noise to 7 GHz | 1.486 | 1.486 | uA |
-| Half swing for 0.5 mA steps | 0.5704 | 0.5703 | V |
-| Bandwidth error (row model_bw) | | 0.4833 | % |
+| -3 dB bandwidth | 13.03 | 12.96 | GHz |
+| Offset loop's low corner | 0.2452 | 0.2460 | MHz |
+| Offset loop's drop at 10 Hz (1 + T0) | 63.97 | 63.95 | dB |
+| Output offset at 10 uA | 0.008375 | 0.008375 | mV |
+| Input-referred noise to 7 GHz | 1.480 | 1.480 | uA |
+| Half swing for 0.5 mA steps | 0.5662 | 0.5661 | V |
+| Bandwidth error (row model_bw) | | 0.5662 | % |
 
 Parameters written by that run (SI units):
 
 | Parameter | Value |
 |---|---|
-| zt | 1326 |
-| f0 | 1.14e+10 |
-| q | 0.8464 |
-| fl | 2.012e+05 |
-| loopgain | 1367 |
-| vos | -2.076e-08 |
-| irn | 1.715e-11 |
-| vlim | 0.9345 |
-| vin | 0.873 |
+| zt | 1325 |
+| f0 | 1.154e+10 |
+| q | 0.8507 |
+| fl | 2.452e+05 |
+| loopgain | 1579 |
+| vos | -1.453e-08 |
+| irn | 1.706e-11 |
+| vlim | 0.9115 |
+| vin | 0.8738 |
 | rin | 1 |
-| vcm | 1.051 |
-| idd | 0.01444 |
+| vcm | 1.054 |
+| idd | 0.01446 |
 
 Long records on the model (PRBS31 eyes with noise, the BER bathtub, the sensitivity at
 BER 1e-12 and an overload sweep) are in `doc/model_records.rst`. They come from the model, and
@@ -195,17 +200,17 @@ with its five pins on Metal3 at the edges: in, gnd and vcc on the left, outp and
 right. `make layout` draws it with its LEF abstract (`build/layout/rxfe.lef`, the pins and an
 obstruction over the rest). The core sits at the bottom, the offset loop above it and the
 bias cell on top, and the top nets run in a channel on each side. The extracted macro, top
-wires included, gives a bandwidth of 12.81 GHz at tt, 9.64 GHz at ss_hot, 16.81 GHz at ff_cold (`signoff run signoff/rxfe_macro.toml`).
+wires included, gives a bandwidth of 13.02 GHz at tt, 9.86 GHz at ss_hot, 17.01 GHz at ff_cold (`signoff run signoff/rxfe_macro.toml`).
 
 Each drawn cell is judged by a configuration of its own (the kit's DRC deck, LVS, extraction,
 one row on that cell alone):
 
 | Cell | Area (um2) | Configuration | Verdict, revision |
 |---|---|---|---|
-| core | 14,286 | signoff/core.toml | PASS, 307d0c9 |
-| ocl | 17,678 | signoff/ocl.toml | PASS, 307d0c9 |
-| ptat | 5,018 | signoff/ptat.toml | PASS, 307d0c9 |
-| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, 307d0c9 |
+| core | 14,286 | signoff/core.toml | PASS, cb7893a |
+| ocl | 17,678 | signoff/ocl.toml | PASS, cb7893a |
+| ptat | 5,018 | signoff/ptat.toml | PASS, cb7893a |
+| rxfe | 53,811 | signoff/rxfe_macro.toml | PASS, cb7893a |
 
 ![macro layout](rxfe_layout.png)
 
