@@ -500,7 +500,8 @@ The steered halves first got two fingers of 5 um, for less gate drive at 500 uA.
 raised the input noise from 1.49 to 1.53 uA at tt and the tap noise through the detector's
 gain stage to 5.88 mV, over the 5.8 mV that the dark bench injects (row ``los_dark_noise``,
 clean-clone CI run of revision e49fab4). Two fingers of 3 um bring them back to 1.48 uA and
-5.74 mV, and need 0.78 V of gate drive for the whole tail at ss_hot.
+5.74 mV (clean-clone CI run of revision cb7893a), and need 0.78 V of gate drive for the whole
+tail at ss_hot.
 
 The clean-clone CI run of revision cb7893a gives -0.59 to +1.65 mV at 3 sigma over the five
 corners at 500 uA (``offset_500u`` on the extracted cells, 30 samples each, +1.65 mV at

@@ -405,10 +405,8 @@ A supply rising from 0 V in 1 ms keeps every HBT of rx under 1.5 V at every corn
 (`rx_startup_1m`). A rise in 10 us does not yet, nor at -40 C one in 100 us. In a 10 us
 ramp `rxbias` starts only when the ramp ends, and until then the amplifier has no bias and
 stage 1's collectors sit at `vcc` (`rx_startup_10u`). In a cold 100 us ramp `rxbias` starts
-late in the ramp; the input followers' tails switch on while `laol`'s bias lines, whose
-current also comes from `rxbias`, still lag, so the followers' emitters are pulled to ground
-and their collectors sit at `vcc` (`doc/la.rst`, `signoff/pending`). No bench runs that ramp
-yet.
+late and the input followers pass 1.5 V (`doc/la.rst`, `signoff/pending`); no bench runs that
+ramp yet.
 
 ngspice's AC analysis gives the HBTs' self-heating the opposite sign to its own DC and
 transient solutions (`tests/test_thermal_ac.py`), so the amplifier's small-signal benches run
